@@ -1,0 +1,19 @@
+* gotailless_vco: 2.4 GHz LC VCO macro
+.subckt gotailless_vco vdd vss en band0 band1 band2 bias0 bias1 bias2 vtune outp outn
+Xdac bias0 bias1 bias2 en vbn vdd vss vco_bias_dac
+Xcore tankp tankn vbn en vdd vss vco_core
+Xind tankp tankn vco_inductor
+Xvar tankp tankn vtune vss vco_varactor
+Xbank tankp tankn band0 band1 band2 en vdd vss vco_bank
+Xbuf tankp tankn en outp outn vdd vss vco_buffer
+
+* centring capacitance, sets the top band near 2.74 GHz at tt
+XCcp tankp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCcn tankn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* estimated wire loads: tank bus and buffer outputs
+Cwtp tankp vss 30f
+Cwtn tankn vss 30f
+Cwop outp vss 10f
+Cwon outn vss 10f
+.ends gotailless_vco

@@ -1,0 +1,27 @@
+* vco_buffer: pseudo-differential common-source buffer from tank to divider clock
+.subckt vco_buffer tankp tankn en outp outn vdd vss
+
+* enable inverter
+XMinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
+
+* bias mirror reference
+XMhead head enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XRref head bias vss sky130_fd_pr__res_high_po w=0.35 l=6.5
+XMdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMoff bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
+
+* input dividers
+XCsp tankp gatep sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+XCpp gatep vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XRbp bias gatep vss sky130_fd_pr__res_high_po w=0.35 l=60
+XCsn tankn gaten sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+XCpn gaten vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XRbn bias gaten vss sky130_fd_pr__res_high_po w=0.35 l=60
+
+* common-source stages
+XMp outn gatep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+XRlp vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=2.6
+XMn outp gaten vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+XRln vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=2.6
+.ends
