@@ -34,7 +34,7 @@ Every other row of the specification is still open and listed in `signoff/pendin
 
 ## Bias code per band
 
-The code table is not fixed yet. The chain bench uses code 7 in band 3. A first run of the core with an ideal vbn at ss_cold stopped oscillating at 0.5 of vdd in a high-capacitance setting and ran at 0.55 of vdd, so the low bands will need codes near the top of the range.
+The code table is not fixed yet. The chain bench uses code 7 in band 3. A first schematic run of the core at ss_cold, from a core bench outside the project with an ideal vbn source, stopped oscillating at 0.5 of vdd in a high-capacitance setting and ran at 0.55 of vdd, so the low bands will need codes near the top of the range.
 
 ## Set-up and use
 

@@ -1,5 +1,7 @@
 # Design notes
 
+The figures in these notes come from schematic runs of block and core benches that are not part of the project (plain ngspice decks with the kit's corner models and, for the core, an ideal vbn source). CI does not rerun them.
+
 ## Varactor capacitance turns back up at high vtune
 
 The varactor has source, drain and well on vtune, so it inverts once the gate sits about one threshold below vtune. Small-signal C-V at 2.44 GHz of one W = 20, L = 0.5 device (nf = 10) at tt gives 87 fF in accumulation, a minimum of 22 fF near a gate-to-well voltage of -0.45 V, and 77 fF again at -1.45 V. Averaged over a sinusoidal swing (describing-function weighting of the small-signal curve), the effective capacitance falls with vtune from 0.2 V and turns up again before 1.5 V at every corner for a common mode of 1.0 V or less. It stays monotonic only for a common mode of about 1.1 V or more. On the first core the common mode came out at 0.88 V (tt), 0.74 V (ss_cold) and 0.95 V (ff_hot), and the oscillator at vtune 0.2, 0.85 and 1.5 V ran at 2.81, 2.99 and 3.01 GHz (tt, 700 fF per side of fixed load, ideal vbn of 0.5 vdd), so the tuning curve flattens between 0.85 and 1.5 V. The fix is still open: a higher common mode or an AC-coupled varactor with its own bias, and the seven-point sweep that shows it.
