@@ -3,13 +3,15 @@
 Xdac bias0 bias1 bias2 en vbn vdd vss vco_bias_dac
 Xcore tankp tankn vbn en vdd vss vco_core
 Xind tankp tankn vco_inductor
-Xvar tankp tankn vtune vss vco_varactor
+Xvref en vvar vdd vss vco_vref
+Xvar tankp tankn vtune vvar vss vco_varactor
 Xbank tankp tankn band0 band1 band2 en vdd vss vco_bank
 Xbuf tankp tankn en outp outn vdd vss vco_buffer
 
-* centring capacitance, sets the top band near 2.74 GHz at tt
-XCcp tankp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCcn tankn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* centring capacitance, 0.86 pF a side: band 0 at vtune 1.5 V and band 7 at 0.2 V run at
+* 2.74 and 2.20 GHz at tt
+XCcp tankp vss sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
+XCcn tankn vss sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 
 * estimated wire loads: tank bus and buffer outputs
 Cwtp tankp vss 30f

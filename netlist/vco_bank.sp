@@ -9,6 +9,13 @@ XCn b tankn sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
 XMa a bit b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 XMb b bit a vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 
+* on-state pull-downs, about 0.4 kohm
+* They hold a and b at ground while the tank common mode falls by about 1 V after en.
+* Through 80 kohm alone the terminals followed it to -0.3 V, and the on switch saw
+* 2.1 V from gate to source.
+XMda a bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMdb b bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+
 * terminal bias, 80 kohm keeps the off unit Q near 30
 XRa a bias vss sky130_fd_pr__res_high_po w=0.35 l=79
 XRb b bias vss sky130_fd_pr__res_high_po w=0.35 l=79
@@ -26,14 +33,12 @@ XMrp bias bit vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 .ends vco_bank_unit
 
 .subckt vco_bank tankp tankn band0 band1 band2 en vdd vss
-* enable inverter
-XMep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XMen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
-
 * reference divider, about 0.49 vdd at 42 uA
-XMh top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-XRt top vref vss sky130_fd_pr__res_high_po w=0.35 l=20
-XRb vref vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+* The en switch is at the foot, so the off terminals rest at vdd while en is low and fall
+* to vref after en, which pulls the tank common mode down rather than up.
+XRt vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRb vref foot vss sky130_fd_pr__res_high_po w=0.35 l=20
+XMf foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 * small filter because the units already load vref with about 2 pF
 XCf vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -9,9 +9,12 @@ XMP2 tankn tankp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.
 XMN1 tankp gatep vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8
 XMN2 tankn gaten vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8
 
-* coupling 0.3 pF, bias 10 kohm: R_b C_c near 3 ns keeps the start-up common-mode loop short
-XCC1 tankn gatep sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-XCC2 tankp gaten sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* coupling 0.2 pF, bias 10 kohm
+* R_b C_c of 2 ns keeps the start-up common-mode loop short. At 0.3 pF the gates dipped
+* below ground while the tank common mode was still falling, and the nfet drain-gate
+* voltage reached 2.0 V at ff_hot during start-up.
+XCC1 tankn gatep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCC2 tankp gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRB1 vbn gatep vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 XRB2 vbn gaten vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 

@@ -1,71 +1,106 @@
-import os
-import subprocess
-import sys
-
+"""measure/chain.py run as a script on synthetic run folders."""
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "measure"))
-from wave import MeasureError, read_wrdata, settled_oscillation  # noqa: E402
-
-F = 2.44e9
-STEP = 2e-12
+from cases import generate
 
 
-def sine(amplitude=1.6, frequency=F, stop=40e-9, decay=None):
-    t = np.arange(0, stop, STEP)
-    envelope = amplitude * (np.exp(-t / decay) if decay else 1.0)
-    return t, envelope * np.sin(2 * np.pi * frequency * t + 0.3)
+def case(folder, **options):
+    generate.chain_case(str(folder), **options)
+    return folder
 
 
-def write(path, t, *columns):
-    np.savetxt(path, np.column_stack([c for v in columns for c in (t, v)]))
+def test_chain(script, tmp_path):
+    code, result, error = script("chain", case(tmp_path))
+    assert code == 0, error
+    assert result["f_vco_ghz"] == pytest.approx(2.44, rel=1e-5)
+    assert result["f_div_ghz"] == pytest.approx(1.22, rel=1e-5)
+    assert result["div_ratio"] == pytest.approx(2.0, abs=1e-4)
+    assert result["amp_vpk"] == pytest.approx(1.6, rel=1e-3)
 
 
-def run_chain(folder):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "measure", "chain.py"), str(folder)],
-                          capture_output=True, text=True)
+def test_chain_uneven_steps(script, tmp_path):
+    t = generate.time_base(seed=9)
+    folder = case(tmp_path, t=t, tank=generate.sine(t), divider=generate.sine(t, generate.F0 / 2, 0.4))
+    code, result, error = script("chain", folder)
+    assert code == 0, error
+    assert result["div_ratio"] == pytest.approx(2.0, abs=1e-4)
 
 
-def test_sine_recovered():
-    t, v = sine()
-    f, a = settled_oscillation(t, v)
-    assert abs(f / F - 1) < 1e-3
-    assert abs(a / 1.6 - 1) < 1e-2
+def test_chain_from_environment(script, tmp_path):
+    code, result, error = script("chain", env={"SIGNOFF_DIR": str(case(tmp_path))})
+    assert code == 0, error
+    assert result["div_ratio"] == pytest.approx(2.0, abs=1e-4)
 
 
-def test_decaying_ring_fails():
-    t, v = sine(decay=20e-9)
-    with pytest.raises(MeasureError):
-        settled_oscillation(t, v)
+def test_chain_swapped_signs(script, tmp_path):
+    t = generate.time_base()
+    folder = case(tmp_path, tank=-generate.sine(t), divider=-generate.sine(t, generate.F0 / 2, 0.4))
+    code, result, error = script("chain", folder)
+    assert code == 0, error
+    assert result["div_ratio"] == pytest.approx(2.0, abs=1e-4)
+    assert result["amp_vpk"] == pytest.approx(1.6, rel=1e-3)
 
 
-def test_small_envelope_fails():
-    t, v = sine(amplitude=0.3)
-    with pytest.raises(MeasureError):
-        settled_oscillation(t, v)
+def test_chain_divide_by_four(script, tmp_path):
+    t = generate.time_base()
+    folder = case(tmp_path, divider=generate.sine(t, generate.F0 / 4, 0.4))
+    code, result, error = script("chain", folder)
+    assert code == 0, error
+    assert result["div_ratio"] == pytest.approx(4.0, abs=2e-4)
 
 
-def test_truncated_fails():
-    t, v = sine(stop=5e-9)
-    with pytest.raises(MeasureError):
-        settled_oscillation(t, v)
+@pytest.mark.parametrize("divider, reason", [
+    (lambda t: generate.sine(t, generate.F0 / 2, 0.08), "swing"),
+    (lambda t: np.full_like(t, 0.3), "swing"),
+    (lambda t: np.where(t < 30e-9, generate.sine(t, generate.F0 / 2, 0.4), 0.2), "stops toggling"),
+])
+def test_chain_dead_divider_fails(script, tmp_path, divider, reason):
+    code, result, error = script("chain", case(tmp_path, divider=divider(generate.time_base())))
+    assert code != 0 and not result
+    assert reason in error
 
 
-def test_chain_ratio(tmp_path):
-    t, v = sine()
-    _, d = sine(amplitude=0.4, frequency=F / 2)
-    write(tmp_path / "chain.txt", t, v, d)
-    result = run_chain(tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert abs(float(figures["div_ratio"]) - 2) < 1e-3
+@pytest.mark.parametrize("tank, reason", [
+    (lambda t: generate.decaying_ring(t, 100e-9), "not settled"),
+    (lambda t: generate.decaying_ring(t, 1.3e-9), "under 0.5 V"),
+    (lambda t: generate.narrowband_noise(t, seed=7, f=2.4e9, rms=2.0), "not settled"),
+])
+def test_chain_dead_tank_fails(script, tmp_path, tank, reason):
+    code, result, error = script("chain", case(tmp_path, tank=tank(generate.time_base())))
+    assert code != 0 and not result
+    assert reason in error
 
 
-def test_chain_missing_and_garbled(tmp_path):
-    assert run_chain(tmp_path).returncode != 0
-    (tmp_path / "chain.txt").write_text("0 1 0\nx y z w\n")
-    assert run_chain(tmp_path).returncode != 0
-    with pytest.raises(MeasureError):
-        read_wrdata(tmp_path / "chain.txt")
+def test_chain_missing_fails(script, tmp_path):
+    code, result, error = script("chain", tmp_path)
+    assert code != 0 and not result
+    assert "chain.txt: missing" in error
+
+
+def test_no_folder_fails(script):
+    code, result, error = script("chain")
+    assert code != 0 and not result
+    assert "SIGNOFF_DIR" in error
+
+
+@pytest.mark.parametrize("damage", ["cut", "nan", "text", "short", "header", "renamed"])
+def test_chain_garbled_fails(script, tmp_path, damage):
+    path = case(tmp_path) / "chain.txt"
+    lines = path.read_text().splitlines()
+    if damage == "cut":
+        lines[-1] = lines[-1][:len(lines[-1]) // 2].rstrip()
+    elif damage == "nan":
+        lines[5000] = lines[5000].rsplit(" ", 1)[0] + " nan"
+    elif damage == "text":
+        lines[5000] = lines[5000].replace(" ", " v(tank) ", 1)
+    elif damage == "short":
+        lines = lines[:2500]
+    elif damage == "header":
+        lines = lines[1:]
+    else:
+        lines[0] = lines[0].replace("vdiv", "vdiv2")
+    path.write_text("\n".join(lines) + "\n")
+    code, result, error = script("chain", tmp_path)
+    assert code != 0 and not result
+    assert error.count("\n") == 1 and error.startswith("chain.py: chain.txt: ")

@@ -1,0 +1,61 @@
+startup: enable edge to a settled envelope, band from the row
+.include ../netlist/gotailless_vco.sp
+.include cml_div2.sp
+
+.param vt = 0.85 dvdd = 0
+.param en_start = 0 en_final = 1 en_at = 5n
+.include drive.sp
+
+Xvco vdd 0 en band0 band1 band2 bias0 bias1 bias2 vtune outp outn gotailless_vco
+Xdiv outp outn divp divn vdd_div 0 cml_div2
+Cdp divp 0 10f
+Cdn divn 0 10f
+
+* tank noise, the start-up seed
+* The .noise run of the tank with the core off (char.py noise) gives its current noise at
+* resonance, sqrt(4kT/Rp) at 27 C, listed per band in A/rtHz. A held Gaussian sample of
+* sigma and hold time ts has a one-sided density of 2 sigma^2 ts sinc^2(f ts), so
+* sigma = density / sqrt(2 ts sinc^2) with the sinc taken at 2.45 GHz (0.954 for 50 ps).
+* The hold time is 50 ps because every new sample is a breakpoint, and at 10 ps the
+* run took 1.8 times as long.
+.param noise_density = {band == 0 ? 4.45p : band == 1 ? 4.58p : band == 2 ? 4.70p :
++                       band == 3 ? 4.82p : band == 4 ? 4.94p : band == 5 ? 5.05p :
++                       band == 6 ? 5.16p : 5.27p}
+.param noise_ts = 50p
+.param noise_sinc = {sin(3.14159265 * 2.45g * noise_ts) / (3.14159265 * 2.45g * noise_ts)}
+.param noise_sigma = {noise_density / sqrt(2 * noise_ts) / noise_sinc}
+Inoise xvco.tankp xvco.tankn dc 0 trrandom(2 {noise_ts} 0 {noise_sigma} 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xvco.tankp xvco.tankn en xvco.xcore.gatep xvco.xcore.gaten xvco.vbn
++ xvco.xvar.gatep xvco.xvar.gaten vtune
++ xvco.xbank.xu0.a xvco.xbank.xu0.b band0 xvco.xbank.xu3.a xvco.xbank.xu3.b band2
++ xvco.xbuf.gatep xvco.xbuf.gaten outp outn
+tran 10p 300n
+linearize xvco.tankp xvco.tankn en xvco.xcore.gatep xvco.xcore.gaten xvco.vbn
++ xvco.xvar.gatep xvco.xvar.gaten vtune
++ xvco.xbank.xu0.a xvco.xbank.xu0.b band0 xvco.xbank.xu3.a xvco.xbank.xu3.b band2
++ xvco.xbuf.gatep xvco.xbuf.gaten outp outn
+let vtank = v(xvco.tankp) - v(xvco.tankn)
+let tankp = v(xvco.tankp)
+let tankn = v(xvco.tankn)
+let core_gatep = v(xvco.xcore.gatep)
+let core_gaten = v(xvco.xcore.gaten)
+let vbn = v(xvco.vbn)
+let var_gatep = v(xvco.xvar.gatep)
+let var_gaten = v(xvco.xvar.gaten)
+let bank_a0 = v(xvco.xbank.xu0.a)
+let bank_b0 = v(xvco.xbank.xu0.b)
+let bank_bit0 = v(band0)
+let bank_a3 = v(xvco.xbank.xu3.a)
+let bank_b3 = v(xvco.xbank.xu3.b)
+let bank_bit3 = v(band2)
+let buf_gatep = v(xvco.xbuf.gatep)
+let buf_gaten = v(xvco.xbuf.gaten)
+wrdata startup.txt vtank en tankp tankn core_gatep core_gaten vbn var_gatep var_gaten vtune
++ bank_a0 bank_b0 bank_bit0 bank_a3 bank_b3 bank_bit3 buf_gatep buf_gaten outp outn
+.endc
+.end
