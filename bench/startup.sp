@@ -35,10 +35,7 @@ save xvco.tankp xvco.tankn en xvco.xcore.gatep xvco.xcore.gaten xvco.vbn
 + xvco.xbank.xu0.a xvco.xbank.xu0.b band0 xvco.xbank.xu3.a xvco.xbank.xu3.b band2
 + xvco.xbuf.gatep xvco.xbuf.gaten outp outn
 tran 10p 300n
-linearize xvco.tankp xvco.tankn en xvco.xcore.gatep xvco.xcore.gaten xvco.vbn
-+ xvco.xvar.gatep xvco.xvar.gaten vtune
-+ xvco.xbank.xu0.a xvco.xbank.xu0.b band0 xvco.xbank.xu3.a xvco.xbank.xu3.b band2
-+ xvco.xbuf.gatep xvco.xbuf.gaten outp outn
+linearize
 let vtank = v(xvco.tankp) - v(xvco.tankn)
 let tankp = v(xvco.tankp)
 let tankn = v(xvco.tankn)

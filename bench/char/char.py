@@ -28,8 +28,17 @@ class CharError(Exception):
 
 # running
 
-def expand(path, substitutions, netlist, replaced):
-    """Lines of a deck below its title, with the bench's own includes written in place."""
+# leaf cells of the macro, which signoff supplies to its benches and these runs include
+CELLS = ["gotailless_vco", "vco_core", "vco_bias_dac", "vco_inductor", "vco_varactor", "vco_vref",
+         "vco_bank", "vco_buffer"]
+
+
+def expand(path, substitutions, netlist, replaced, seen):
+    """Lines of a deck below its title, with the bench's own includes written in place.
+
+    An include of the macro brings in every leaf cell, as signoff does for its benches, and a
+    netlist included twice is kept once.
+    """
     folder = os.path.dirname(path)
     with open(path) as handle:
         lines = handle.read().splitlines()
@@ -43,9 +52,14 @@ def expand(path, substitutions, netlist, replaced):
                 body.append(replaced[name])
                 continue
             if os.path.dirname(target) == os.path.join(ROOT, "netlist"):
-                target = os.path.join(netlist, name)
-            elif os.path.dirname(target) == os.path.join(ROOT, "bench"):
-                body += expand(target, substitutions, netlist, replaced)
+                cells = CELLS if name == "gotailless_vco.sp" else [name[:-3]]
+                for cell in cells:
+                    if cell not in seen:
+                        seen.add(cell)
+                        body.append(f".include {os.path.join(netlist, cell + '.sp')}")
+                continue
+            if os.path.dirname(target) == os.path.join(ROOT, "bench"):
+                body += expand(target, substitutions, netlist, replaced, seen)
                 continue
             line = f".include {target}"
         for key, value in substitutions.items():
@@ -58,7 +72,7 @@ def render(deck, params, substitutions, netlist, replaced=None):
     path = os.path.normpath(os.path.join(HERE, deck))
     with open(path) as handle:
         title = handle.readline().rstrip("\n")
-    body = expand(path, substitutions, netlist, replaced or {})[1:]
+    body = expand(path, substitutions, netlist, replaced or {}, set())[1:]
     params_text = "".join(f".param {k}={v}\n" for k, v in params.items())
     return title + "\n" + params_text + "\n".join(body) + "\n"
 
@@ -315,8 +329,6 @@ def kick_noise(netlist, out):
 
 # bias code of each band
 
-CELLS = ["gotailless_vco", "vco_core", "vco_bias_dac", "vco_inductor", "vco_varactor", "vco_vref",
-         "vco_bank", "vco_buffer"]
 SWING_MIN = 0.4
 
 
@@ -325,12 +337,9 @@ def startup_runs(corner, points, netlist, out):
     import startup
     import stress
     from waveform import read_wrdata
-    macro = "\n".join(f".include {os.path.join(netlist, cell + '.sp')}" for cell in CELLS)
     jobs = []
     for band, code in points:
-        replaced = {"gotailless_vco.sp": macro}
-        if code is not None:
-            replaced["codes.sp"] = f".param code = {code}"
+        replaced = {} if code is None else {"codes.sp": f".param code = {code}"}
         jobs.append(("../startup.sp", corner, f"b{band}_c{'table' if code is None else code}", {"band": band, "vdd": CORNERS[corner][1]},
                      {}, netlist, out, replaced))
     rows = []

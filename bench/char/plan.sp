@@ -1,12 +1,5 @@
 plan: macro frequency at one band and vtune, at the band's bias code
 .include ../../netlist/gotailless_vco.sp
-.include ../../netlist/vco_core.sp
-.include ../../netlist/vco_bias_dac.sp
-.include ../../netlist/vco_inductor.sp
-.include ../../netlist/vco_varactor.sp
-.include ../../netlist/vco_vref.sp
-.include ../../netlist/vco_bank.sp
-.include ../../netlist/vco_buffer.sp
 .include ../cml_div2.sp
 
 * pins through source resistance, the band at its bias code
