@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/vco.toml
 
-.PHONY: deps chain test signoff char codes
+.PHONY: deps chain test signoff char codes layout layout-png crossings
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -26,3 +26,26 @@ char: deps
 codes: deps
 	$(PYTHON) bench/char/char.py codes --codes 0,1,2,3,4 --jobs 4
 	$(PYTHON) bench/char/char.py codecheck --corner ss_cold,ff_hot,ff_cold_1v89,ff_hot_1v71 --jobs 4
+
+# every bench of signoff/vco.toml once at each crossing in bench/crossings.toml, outside CI
+CROSSINGS = ss_hot_1v71 ff_hot_1v71 ff_cold_1v89 ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES = chain startup tune kvco stress pushing
+JOBS ?= 4
+
+crossings: deps
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$corner-$$bench.log; \
+	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$corner/$$bench > $$log 2>&1 || { status=1; echo "$$corner $$bench: failed, see $$log"; }; \
+	  grep -E '^(row|$$bench )' $$log || true; \
+	done; done; exit $$status
+
+# drawn cells into build/gds/, which tank.toml checks
+layout: deps
+	$(PYTHON) layout/draw.py
+
+layout-png: deps
+	$(PYTHON) layout/draw.py vco_core --png doc/core_layout.png
+	$(PYTHON) layout/draw.py vco_varactor --png doc/varactor_layout.png
+	$(PYTHON) layout/draw.py vco_bank --png doc/bank_layout.png

@@ -1,8 +1,9 @@
 * 3-bit switched MIM bank
 .subckt vco_bank_unit tankp tankn bit vref vdd vss
 * coupling MIMs, 106 fF each for a 53 fF on unit
+* Both top plates face the tank buses, so a and b each carry a bottom plate.
 XCp tankp a sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
-XCn b tankn sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
+XCn tankn b sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
 
 * split switch, halves mirrored so a and b carry equal junctions
 * 40 um in all: 19 ohm on at tt and 23 ohm at ff_hot, off unit near 10 fF

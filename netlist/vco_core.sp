@@ -13,6 +13,8 @@ XMN2 tankn gaten vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9
 * R_b C_c of 2 ns keeps the start-up common-mode loop short. At 0.3 pF the gates dipped
 * below ground while the tank common mode was still falling, and the nfet drain-gate
 * voltage reached 2.0 V at ff_hot during start-up.
+* Top plate (first terminal) on the tank, so the met4 tank bus lands on it directly. The met3
+* bottom plate's parasitic then sits on the gate, small against the 0.2 pF it couples through.
 XCC1 tankn gatep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2 tankp gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRB1 vbn gatep vss sky130_fd_pr__res_high_po w=0.35 l=10.5

@@ -36,3 +36,14 @@ def run_script(name, folder=None, env=None):
 @pytest.fixture
 def script():
     return run_script
+
+
+@pytest.fixture
+def linked():
+    """A folder holding links to every run file of another but those left out."""
+    def link(runs, folder, leave_out=()):
+        for path in runs.iterdir():
+            if path.name not in leave_out:
+                (folder / path.name).symlink_to(path)
+        return folder
+    return link

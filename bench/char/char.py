@@ -304,6 +304,36 @@ def stress(netlist, out, corners=("ff_hot", "ff_cold_1v89"), amps=(0.8, 1.0)):
         print(f"{corner:14} tank swing a side that reaches {STRESS_LIMIT} V: {limit_swing:.2f} V peak")
 
 
+# kvco and stress benches at the crossings
+
+KVCO_SPREAD = 8
+
+
+def ends(corners, netlist, out):
+    """The kvco and stress benches as signoff runs them, at any corner of corners.py."""
+    import kvco
+    import stress_ends
+    jobs = [(deck, corner, "ends", {}, {}, netlist, out)
+            for corner in corners for deck in ("../stress.sp", "../kvco.sp")]
+    folders = simulate_all(jobs)
+    print("stress.sp (band 0, vtune at 0 V and vdd) and kvco.sp (bands 0 and 7, seven points)")
+    print(f"{'corner':14} {'peak V':>7} {'varactor V':>10} {'core V':>7} {'Kvco min':>9} "
+          f"{'Kvco max':>9} {'ratio':>6}")
+    failed = False
+    for k, corner in enumerate(corners):
+        stress_figures = dict(stress_ends.measure(folders[2 * k]))
+        kvco_figures = dict(kvco.measure(folders[2 * k + 1]))
+        least, ratio = kvco_figures["kvco_min_mhz_per_v"], kvco_figures["kvco_ratio"]
+        print(f"{corner:14} {stress_figures['stress_peak_v']:7.3f} "
+              f"{stress_figures['stress_varactor_v']:10.3f} {stress_figures['stress_core_v']:7.3f} "
+              f"{least:9.1f} {kvco_figures['kvco_max_mhz_per_v']:9.1f} {ratio:6.2f}")
+        print(f"{'':14} band 0 " + " ".join(f"{kvco_figures[f'f_b0_v{p}_ghz']:.4f}" for p in range(7)))
+        print(f"{'':14} band 7 " + " ".join(f"{kvco_figures[f'f_b7_v{p}_ghz']:.4f}" for p in range(7)))
+        failed |= (stress_figures["stress_peak_v"] > STRESS_LIMIT or least <= 0
+                   or not 1 <= ratio <= KVCO_SPREAD)
+    return failed
+
+
 # start-up noise seed
 
 def kick_noise(netlist, out):
@@ -371,7 +401,7 @@ def startup_runs(corner, points, netlist, out):
 def main():
     global JOBS
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", nargs="+", choices=["all", "cv", "ceff", "stress", "vref", "plan", "edges", "codes", "codecheck", "noise"])
+    parser.add_argument("what", nargs="+", choices=["all", "cv", "ceff", "stress", "vref", "plan", "edges", "codes", "codecheck", "noise", "ends"])
     parser.add_argument("--netlist", default=os.path.join(ROOT, "netlist"))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "char"))
     parser.add_argument("--amp", type=float, default=0.8)
@@ -411,6 +441,8 @@ def main():
             bands = [int(b) for b in args.bands.split(",")]
             codes = [int(c) for c in args.codes.split(",")]
             startup_runs(args.corner, [(b, c) for b in bands for c in codes], args.netlist, args.out)
+        if "ends" in args.what:
+            failed |= ends(args.corner.split(","), args.netlist, args.out)
         if "codecheck" in args.what:
             for corner in args.corner.split(","):
                 rows = startup_runs(corner, [(b, None) for b in range(8)], args.netlist, args.out)

@@ -164,12 +164,61 @@ def pushing_case(folder, f_low=F0, f_high=F0 + 4.6e6, vdd_low=1.75, vdd_high=1.8
                      {"vtank": sine(t, f, 1.58 if f == f_high else AMPLITUDE), "vdd": supply})
 
 
+# kvco sweep, bands 0 and 7 at seven vtune points 1.3 / 6 V apart, local Kvco in MHz/V
+KVCO_STEP_V = 1.3 / 6
+KVCO_SLOPES = np.array([[40.0, 90.0, 130.0, 150.0, 110.0, 60.0],
+                        [25.0, 55.0, 80.0, 85.0, 70.0, 45.0]])
+KVCO_START_GHZ = np.array([2.62, 2.20])
+
+
+def kvco_table(slopes=KVCO_SLOPES, start=KVCO_START_GHZ):
+    """Frequencies in Hz, rows of bands 0 and 7, from the slopes of each interval."""
+    rises = np.cumsum(slopes * 1e6 * KVCO_STEP_V, axis=1)
+    return start[:, None] * 1e9 + np.column_stack((np.zeros(len(start)), rises))
+
+
+def kvco_case(folder, f=None):
+    f = kvco_table() if f is None else f
+    for row, band in enumerate((0, 7)):
+        for point in range(7):
+            t = time_base(TUNE_DURATION, TUNE_STEP, seed=200 + 7 * row + point)
+            vectors = {"vtank": sine(t, f[row, point], 1.7 - 0.1 * row),
+                       "vtune": np.full_like(t, 0.2 + KVCO_STEP_V * point)}
+            write_wrdata(os.path.join(folder, f"kvco_b{band}_v{point}.txt"), t, vectors)
+
+
+# stress bench, band 0 with vtune at 0 V and at vdd
+STRESS_VDD = 1.89
+STRESS_VVAR = 1.13
+
+
+def stress_run(vtune, amplitude=1.9, f=2.7e9, seed=300):
+    """Macro-like nodes, with the varactor gates on vvar plus 0.75 of the swing a side."""
+    t = time_base(TUNE_DURATION, TUNE_STEP, seed=seed)
+    tank = sine(t, f, amplitude)
+    vectors = {"vtank": tank}
+    vectors.update(stress_nodes(t, tank, STRESS_VDD))
+    vectors["var_gatep"] = STRESS_VVAR + 0.75 * tank / 2
+    vectors["var_gaten"] = STRESS_VVAR - 0.75 * tank / 2
+    vectors["vtune"] = np.full_like(t, vtune)
+    vectors["vdd"] = np.full_like(t, STRESS_VDD)
+    return t, vectors
+
+
+def stress_ends_case(folder):
+    for point, vtune in enumerate((0.0, STRESS_VDD)):
+        t, vectors = stress_run(vtune, seed=300 + point)
+        write_wrdata(os.path.join(folder, f"stress_v{point}.txt"), t, vectors)
+
+
 CASES = {
     "chain": chain_case,
     "tune": tune_case,
     "startup": startup_case,
     "idd": idd_case,
     "pushing": pushing_case,
+    "kvco": kvco_case,
+    "stress_ends": stress_ends_case,
 }
 
 

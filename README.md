@@ -61,13 +61,14 @@ The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 29.
     make chain      # main job: installs the Python packages, then runs the chain bench at tt and prints the VCO frequency and divider ratio
     make test       # installs the Python packages and runs the measurement tests
 
-`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes (outside CI, several minutes each).
+`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout (`make layout`, which writes build/gds/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs every bench of signoff/vco.toml at the five crossings of bench/crossings.toml, and `make layout-png` redraws the layout pictures in doc/ (all outside CI, minutes each).
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a block, and the macro gotailless_vco |
-| bench/ | ngspice benches (chain, tune, startup, idd, pushing), the pin drive, the code table, the CML divider, and bench/char/ for characterisation |
+| bench/ | ngspice benches (chain, tune, startup, idd, pushing, kvco, stress), the pin drive, the code table, the CML divider, bench/block/ for the drawn blocks alone, bench/char/ for characterisation and the crossing corners |
 | measure/ | frequency, amplitude, start-up and stress measurements on the benches' wrdata output |
-| signoff/ | vco.toml, the specification's vco.limits.toml, and the pending list |
+| layout/ | the klayout.db script that draws the core, the varactor pair and the bank, and its device primitives |
+| signoff/ | vco.toml (the macro), tank.toml (the drawn blocks alone), the specification's vco.limits.toml, and the pending list |
 | tests/ | tests of the measurements, their cases, and the planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table and the layout pictures |

@@ -2,7 +2,7 @@
 
 The VCO is a tail-less complementary cross-coupled pair on a 5 nH tank. The pfet pair is DC-coupled and sets the tank common mode near 0.85 V at tt. The nfet gates take the opposite tank node through C_c (0.2 pF) and their DC level from vbn through R_b (10 kohm), and vbn comes from the 3-bit resistor-string DAC, so each band can run at its own bias. The varactor gates are AC-coupled as well, from their own reference vvar, so the tuning curve does not follow the tank common mode. These notes record how the sizes were chosen and what went wrong on the way.
 
-Every figure here comes from a schematic simulation. Each one names its run. `char.py STEP` is `python3 bench/char/char.py STEP` from the repository root (the Makefile's `char` and `codes` targets run them), which writes its run folders to `build/char/`. A bench name with a corner (tune at tt) is `signoff sim signoff/vco.toml BENCH --corner CORNER`. Besides the specification's three corners, the char runs use two crossings: ff_hot_1v71 (ff, 85 C, 1.71 V, res and cap low) and ff_cold_1v89 (ff, -40 C, 1.89 V, res low, cap high).
+Every figure here comes from a schematic simulation unless it says it is from the extracted layout. Each one names its run. `char.py STEP` is `python3 bench/char/char.py STEP` from the repository root (the Makefile's `char` and `codes` targets run them), which writes its run folders to `build/char/`. A bench name with a corner (tune at tt) is `signoff sim signoff/vco.toml BENCH --corner CORNER`. Besides the specification's three corners, the char runs use two crossings: ff_hot_1v71 (ff, 85 C, 1.71 V, res and cap low) and ff_cold_1v89 (ff, -40 C, 1.89 V, res low, cap high).
 
 ## Bias code of each band
 
@@ -112,6 +112,75 @@ The startup bench seeds the oscillation with a trrandom current across the tank 
 | Noise (pA/rtHz) | 4.45 | 4.58 | 4.70 | 4.82 | 4.94 | 5.05 | 5.16 | 5.27 |
 | Rp (ohm) | 837 | 791 | 749 | 712 | 679 | 649 | 622 | 598 |
 
+## Core layout
+
+The core is drawn by layout/draw.py (`make layout`) from the device primitives in layout/devices.py, and lands in build/gds/vco_core.gds. The pfet pair sits at the top in its n-well inside an n+ ring to vdd, the two 10 x 10 um coupling MIMs in the middle with the bias resistors beside them, the nfet pair at the bottom inside a p+ ring to vss, and the enable inverter with the vbn pull-down at the top left. Each pair is one row of two-finger units in ABBA order, with a dummy at each end whose gate and diffusion are on the row's rail, so LVS drops it. The tank buses run vertically on met4 and met5, tankp left of the axis and tankn right of it, and each lands on the met4 top plate of the MIM on its side. The met3 bottom plate goes down through via2 to an m2 tee that reaches the resistor head and the nfet gate line, so a gate node touches only the plate, the resistor and the nfet gates.
+
+The m2 strips that collect drains and sources across each row were ordered to balance the tank nets. With the rail strip in the middle, and the order of the tank strips swapped between the nfet and the pfet row, tankp and tankn carry 43.57 and 43.40 fF of wiring. With the rail strip at one edge the difference was 2.1 fF.
+
+| Figure | Schematic | Extracted core | Run |
+|---|---|---|---|
+| VCO frequency | 2.4721 GHz | 2.4337 GHz | chain at tt |
+| Tank amplitude | 1.6955 Vpk | 1.6798 Vpk | chain at tt |
+| Core area | | 898.6 um2 (35.77 x 25.12 um) | signoff run signoff/tank.toml --only drc,lvs,pex |
+| Core wiring capacitance | | 123.1 fF | same run |
+
+The extracted run used a copy of signoff/vco.toml in build/ that gives vco_core its layout with parasitics "c", and every other block stayed a schematic in both runs. The 38 MHz drop is the core's wiring alone, so the inductor, varactor and bank wiring still have to be added.
+
+Magic's rules are stricter than the KLayout deck in two places that we hit. A poly contact must be 0.235 um from p+ diffusion (the deck asks 0.19 um), so the gate contact lines start 0.17 um above the diffusion. A MIM contact can't be stacked, so the tank buses carry no via4 over the caps.
+
+## Bank layout
+
+The bank is drawn by the same script into build/gds/vco_bank.gds. One unit cell (vco_bank_unit, 17.5 um wide) is placed seven times in a row, and the reference divider sits at the right end. In each unit the two 7.15 x 7.15 um MIMs sit side by side at the top, XCp left of the unit's axis and XCn right of it, with both top plates on the tank side. Below them the switch is drawn as two rows of four 5 um fingers on one shared ring edge, b a b a b on the left and a b a b a on the right, so a and b each own five diffusion regions. The pull-downs sit centred under the switch, then the bit inverter and the bias select, and at the bottom the two 80 kohm resistors, each folded into ten legs of 7.225 um at 0.75 um pitch. Magic extracts such a fold as l = 10 x 7.225 + 9 x 0.75 = 79 um, so the netlist keeps its value. Each bottom plate comes down its own edge of the unit on a met3 strap that collects the switch, the pull-down and the resistor head, and a bit spine on met3 runs down the axis from the band tracks to every gate.
+
+The band tracks run on met2 between the switches and the MIMs, and unit k taps band0, band1 or band2 as in the netlist. The tank buses run on met5 above the MIMs, tankp nearer the caps, with a met4 riser from each top plate. Each riser narrows to 0.8 um under the other bus and runs on to the far bus edge, so both tank nets carry the same wiring. The divider has its two 0.35 x 20 um resistors standing to the right of the foot switch, with the 10 x 10 um filter MIM below them.
+
+We swapped the plate order of XCn in the netlist (`XCn tankn b`), so both MIMs put the tank on the top plate and the switch terminal on the bottom plate. The MIM model is symmetric, so the schematic figures do not move. The units of one band are interchangeable to netgen, so each unit's terminals are named in the top cell (text xu3/a and so on). Without these names only unit 0's nets would be named in the extracted netlist.
+
+| Figure | Schematic | Extracted bank | Run |
+|---|---|---|---|
+| All units on | 372.9 fF, Q 65.3 | 412.3 fF, Q 66.3 | bank_ac at tt |
+| All units off | 70.9 fF | 146.2 fF | bank_ac at tt |
+| Step a unit | 43.1 fF | 38.0 fF | bank_ac at tt |
+| On over off (bank_ratio, at least 4) | 5.26 | 2.82 at tt, 3.01 at ss_cold, 2.64 at ff_hot | bank_ac |
+| On Q (bank_on_q, at least 50) | 65.3 | 66.3 at tt, 61.7 at ss_cold, 62.3 at ff_hot | bank_ac |
+| Bank area | | 6047 um2 (136.2 x 44.4 um) | signoff run signoff/tank.toml --only drc,lvs,pex |
+| Bank wiring capacitance | | 467.9 fF | same run |
+
+The wiring on the tank nets is 62.5 fF on tankp and 63.3 fF on tankn, of which 16.0 fF lies between them and about 4.7 fF lies between each top plate and its own bottom plate outside the capm. The terminal nets carry 21.4 fF each in unit 3, with 7.3 fF from a to b and 5.4 fF to vss. Most of the a to b part lies between the interleaved m1 and li finger columns of the switch. The ratio misses (see Bank on/off ratio below 4 after extraction). The on Q holds at all three corners.
+
+The chain bench was run at tt with both the core and the bank extracted, through a copy of signoff/vco.toml in build/ that gives each its layout with parasitics "c", and every other block as a schematic. It gives 2.3413 GHz and 1.6518 Vpk. The probes on the bank terminals (xvco.xbank.xu0.a) do not resolve against the extracted netlist, which names these nets xu0_a, so the stress bench stops there (stress at tt, same copy), and tune, which has the same probes, was not run.
+
+## Varactor layout
+
+The varactor pair is drawn by the same script into build/gds/vco_varactor.gds. One half cell is drawn for tankn and placed again mirrored about the tank axis for tankp, so both sides carry exactly the same wiring. In each half the six W = 14, L = 0.5 devices are 42 fingers of W = 2 um, laid as two rows of 21 that share one side of their n+ ring, in one n-well per half. Every diffusion column reaches the ring in li, so source, drain and well are joined in metal. Each row's gate line runs on m1 above its fingers, and three m2 straps a half carry both lines up over the rings to an m2 tee under the 1 um extension of the C_v bottom plate, which drops onto it through via2. The two R_v bodies stand side by side on the axis between the MIMs under one rpm, the bottom heads on the tees and the top heads on an m2 bar that leaves as vvar along the axis. A p+ ring to vss encloses both n-wells, with one side on the axis between them. A gate node touches only the gate poly, the bottom plate and its resistor head.
+
+The 22.8 um MIMs sit above the n-wells. Each top plate rises on met4 past the top edge of its capm, and via4 takes it to met5 only there, since Magic does not stack on a MIM contact. The buses are 2 um wide and centred 2.5 um either side of the axis, the same as the core's, so the varactor can sit under the core with its buses in line.
+
+| Port | Layer | Place |
+|---|---|---|
+| tankp, tankn | met5 | top edge, left and right of the axis |
+| vvar | met2 | top edge, on the axis |
+| vtune | met2 | bottom edge, on the axis, from a bar along the lower n+ ring sides |
+| vss | met1 | bottom side of the p+ ring |
+| gatep, gaten (inner) | met2 | on the gate tees |
+
+The block bench (var_ceff) drives the tank nodes in antiphase at 2.44 GHz, 0.8 V peak a side around 0.85 V. vvar comes from an ideal 0.687 vdd through 2.1 kohm with 1 pF, which stands in for the reference, and vtune is 0.2 V and then 1.5 V through 1 kohm with 10 pF. Each point runs 150 ns. The capacitance a side is the quadrature part of the fundamental of the tank current over the last 20 cycles, divided by the angular frequency and the swing. The script refuses a run whose gate bias moved by more than 5 mV between the last two 20-cycle windows.
+
+| Figure | Schematic | Extracted varactor | Run |
+|---|---|---|---|
+| C a side at vtune 0.2 V (var_cmax_ff) | 260.6 fF | 289.6 fF at tt, 299.3 at ss_cold, 279.3 at ff_hot | var_ceff |
+| C a side at vtune 1.5 V (var_cmin_ff) | 120.8 fF | 153.9 fF at tt, 158.1 at ss_cold, 151.4 at ff_hot | var_ceff |
+| Span a side (var_span_ff, at least 110 fF) | 139.9 fF | 135.8 fF at tt, 141.2 at ss_cold, 127.8 at ff_hot | var_ceff |
+| Varactor area | | 1846 um2 (48.61 x 37.98 um) | signoff run signoff/tank.toml --only drc,lvs,pex |
+| Varactor wiring capacitance | | 214.2 fF | same run |
+
+The schematic figures are from one run at tt, through a configuration in build/ that gives the varactor no layout. The side-to-side difference (var_side_diff_ff) is under 0.002 fF in every extracted run. The band overlap at ss_cold with the 43 fF bank step needs about 130 fF a side, and the extracted layout keeps 141.2 fF there.
+
+Extraction adds about 30 fF a side at both ends of vtune. Each gate node carries 23.1 fF to vtune, from its poly, gate lines and straps to the diffusion columns and rings around them, and 13.2 fF to vss from the bottom plate. The tank sees this through C_v. Each tank node carries 45.4 fF to its own gate, 2.7 fF to vss and 0.8 fF to the other tank node. The 45.4 fF is met4 over met3 across the whole plate (0.09 fF/um2 on 502 um2 of top plate), and a trial extraction without the met4 riser (not kept) still gave 45.2 fF. Magic adds it on top of the MIM device although the capm lies between the two plates, so the extracted runs most likely see C_v about 4% larger than the silicon will. The span loses 4.1 fF at tt against the schematic.
+
+The chain bench at tt, with both the core and the varactor extracted through a copy of signoff/vco.toml in build/ (parasitics "c"), gives 2.3995 GHz and 1.6751 Vpk. The same bench with only the core extracted, run on the same netlists, gives 2.4217 GHz and 1.6764 Vpk, so the varactor's wiring costs 22 MHz. The stress bench at tt with the same copy resolves its probes on xvco.xvar.gatep and xvco.xvar.gaten, and gives a varactor peak of 1.880 V. The other benches were not run on the extracted varactor.
+
 ## Design failures
 
 ### Varactor capacitance turned back up at high vtune
@@ -129,6 +198,29 @@ At 0.68 of vdd, vvar was 1.163 V at ff_hot_1v71 and the last 0.217 V step of the
 ### vvar tracked the supply too closely
 
 Ten equal units under a W = 20 pfet header gave d vvar / d vdd of 0.707 at ss_cold (char.py vref), because the header's on-resistance falls as vdd rises. With the switch moved to the foot and the upper units 10% longer the ratio is 0.687 at every corner.
+
+### Varactor gate over 1.95 V with vtune at 0 V (open)
+
+DR18 in the plan's review predicted that an empty loop filter would overstress the varactor, and the stress bench confirms it. With vtune at 0 V the accumulated gate sits at vvar plus about 0.75 of the tank swing, 1.980 V gate to well at ff_hot (stress at ff_hot) and 2.036 V at ff_cold_1v89 (char.py ends), against 1.95 V. At tt it is 1.894 V. The row stands unmet in the pending list with the attempts of the next note, because every change that brought this peak down lost the top of the tuning range at the fast-hot corners.
+
+### Kvco flat at the ends of vtune (open)
+
+The kvco bench gives a ratio of greatest to least local Kvco of 5.67 at tt, 9.37 at ss_cold and 4.22 at ff_hot (kvco at each corner), and 30.3 at ff_hot_1v71 and 8.98 at ff_cold_1v89 (char.py ends), against 8. At ss_cold the bottom of the range is flat (band 7 rises 3.1 MHz from vtune 0.2 to 0.42 V) because the gate never leaves accumulation. At ff_hot_1v71 the top is flat (band 0 rises 1.7 MHz from 1.28 to 1.5 V) because the gate's negative swing reaches inversion, with holes supplied by the source and drain on vtune. The swing-averaged C-V falls only between its inversion minimum and about 0.6 V above the accumulation edge. With vvar proportional to vdd that window can't cover vtune 0.2 to 1.5 V at both 1.71 V corners and also keep vvar plus the accumulated swing under 1.95 V at 1.89 V.
+
+Each attempt below was run on a variant netlist in build/ that was not kept. The first three were screened with the swing-averaged capacitance method of char.py ceff and a tank model fitted to the kvco bench, the others with char.py ends (the kvco and stress benches at a corner). In the 0.72 and 0.85 trials the second tap was an ideal scaled copy of vvar, so they test the bias split and not a divider.
+
+| Attempt | Kvco ratio | Varactor peak at 1.89 V | Result |
+|---|---|---|---|
+| Two groups a side, 4 + 4 devices, gates at 0.74 and 0.54 vdd | reversed at ff_hot_1v71 (+5.2 fF over the last step) | 2.07 V | the low group inverts at the top |
+| Two groups, 4 devices at 0.70 vdd with a 0.39 pF C_v, 3 at 0.55 vdd with 1.15 pF | reversed at ff_hot_1v71 | 1.94 V | same |
+| One group of 3 devices, C_v from 10 to 28 um square, vvar 0.55 to 0.83 vdd | no size met both ends and 1.95 V | | 0.69 vdd or less left the top flat at ff_hot_1v71, 0.76 vdd or more put the gate over 1.95 V even with a 10 um C_v |
+| 8 devices a side, C_v 18.5 um square (1.5 times), vvar 0.687 vdd | 12.1 at ff_cold_1v89, 39.0 at ff_hot_1v71 | 1.89 V gate to well at ff_cold_1v89 | stress met, both ends of vtune flatter |
+| The same with 4 of the 8 on a second tap at 0.72 of vvar | 5.62 at ss_cold, 4.97 at ff_cold_1v89, reversed at ff_hot_1v71 (-55.5 MHz/V) | | the low group inverts at the top |
+| The same with the second tap at 0.85 of vvar | 9.54 at ss_cold, 12.1 at ff_hot, reversed at ff_hot_1v71 (-32.2 MHz/V) | | worse at both ends |
+| Six devices, C_v as built, vvar 0.657 vdd | 8.92 at ss_cold, 5.39 at ff_hot | 1.947 V gate to well at ff_hot | stress met at ff_hot by 3 mV, ss_cold still over 8, not run at the crossings |
+| Source and drain on vss, well on vtune, vvar 0.50 vdd | 3.30 at ss_cold, 5.07 at ff_hot_1v71 | 1.891 V, well to source at vtune = vdd | meets both rows at every corner and crossing, but departs from the specification's varactor |
+
+The last one removes the inversion edge altogether, since the channel can't invert when the source and drain sit below the gate. It met every row at tt, ss_cold and ff_hot on the schematic (tune, startup, pushing, kvco and stress at each corner, 8 mismatch samples of tune at tt), with pushing of 102.6 MHz/V at worst and the varactor Q at the top of vtune falling from about 21 to 13 at tt. The specification, however, describes the varactors with source, drain and bulk all on vtune, so we kept that connection and left both rows open. The grounded connection is the fix we would propose to the owner of the specification.
 
 ### Core stopped at ss_cold with vbn at 0.5 of vdd
 
@@ -161,3 +253,7 @@ With the hold pair the size of the sense pair the divider gave a ratio of 1.77 a
 ### A star after a device line is not a comment
 
 In ngspice a `*` after a device line is read as more parameters, so a MIM written with a trailing comment simulated as 20 pF. Inline reasons use `$`.
+
+### Bank on/off ratio below 4 after extraction
+
+The drawn bank gives an on/off ratio of 2.82 at tt (bank_ac, extracted), against 5.26 on the schematic. Wiring adds about 75 fF to the off bank and only 39 fF to the on bank. In the off state, a and b of each unit carry 7.3 fF between them and about 5.4 fF each to vss, in series with the two MIMs, which raises the off unit from 10 fF to about 16 fF. A further 16 fF between tankp and tankn adds to both states. The first drawing had full-height met2 bands over the switch fingers and 9.2 fF from a to b. Thin met2 strips on the edges of the diffusion took that to 7.3 fF, and narrow risers under the far bus took the tank to tank wiring from 23.7 to 16.0 fF. The rest lies mainly between the switch's interleaved finger columns and between neighbouring top plates and buses. It is still open. The schematic has 1.3 of margin above the row, and that is not enough for the switch wiring.
