@@ -8,13 +8,13 @@ deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # main job: chain bench at tt, VCO frequency and divider ratio
-chain: deps
+chain: deps layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
 # characterisation outside CI, run folders in build/char/
@@ -27,7 +27,7 @@ codes: deps
 	$(PYTHON) bench/char/char.py codes --codes 0,1,2,3,4 --jobs 4
 	$(PYTHON) bench/char/char.py codecheck --corner ss_cold,ff_hot,ff_cold_1v89,ff_hot_1v71 --jobs 4
 
-# every bench of signoff/vco.toml once at each crossing in bench/crossings.toml, outside CI
+# the benches of signoff/vco.toml but idd (a tt row) once at each crossing of bench/crossings.toml, outside CI
 CROSSINGS = ss_hot_1v71 ff_hot_1v71 ff_cold_1v89 ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES = chain startup tune kvco stress pushing
 JOBS ?= 4

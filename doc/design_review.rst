@@ -31,7 +31,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - MIM spread pulls the top band to 2.54 GHz at ss_cold
      - Typical schematic designed for 2.20 to 2.74 GHz
-     - coverage_high at ss_cold, 2.6445 GHz on the schematic (built); the extracted run is not built
+     - coverage_high at ss_cold on the extracted core and varactor (built), 2.6095 GHz after the centring MIM was re-sized for the extraction
    * - DR5
      - moderate
      - Lowest band tank Q under the inductor's 9.0
@@ -51,7 +51,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - Varactor capacitance turns back up inside 0.2 to 1.5 V
      - The varactor gates are AC-coupled from vvar, chosen from the swing-averaged C-V
-     - char.py cv and ceff (built, the case held on the first cut); tuning_step from tune (built); the seven-point kvco bench is not built
+     - char.py cv and ceff (built, the case held on the first cut); tuning_step from tune (built); the kvco bench (built), Kvco positive at every corner and crossing
    * - DR9
      - serious
      - The DAC pass tree carries vbn in subthreshold
@@ -76,7 +76,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - Switch target gave a branch Q under 50
      - On unit of 50 fF needs under 26 ohm
-     - the model's block run of a bank unit (not built)
+     - bank_ac on the extracted bank in signoff/tank.toml (built), on Q 61.7 at worst (ss_cold); the model's block run is not built
    * - DR14
      - moderate
      - The CPU budget left out the model and the faults
@@ -91,17 +91,17 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - Core nfet drain-gate can pass 1.95 V at ff_hot, never measured
      - Peak terminal voltages recorded in tune and startup, with rows at 1.95 V
-     - device_stress and device_stress_startup (built); with vtune at 0 V and at vdd (the stress bench) not built
+     - device_stress and device_stress_startup (built), and the stress bench with vtune at 0 V and at vdd (built, the case holds at ff_hot, 1.967 V, and stands in the pending list)
    * - DR15
      - serious
      - At ff, 85 C, 1.71 V vvar of 1.11 V lets the gate reach inversion and Kvco falls to zero at the top
      - vvar at 0.687 of vdd, chosen at the crossings
-     - char.py ceff at ff_hot_1v71, monotonic with a last step of -1.9 fF (built); the kvco bench and the crossing runs are not built
+     - the kvco bench (built): Kvco stays positive at every corner and crossing, but the spread is 9.49 at ss_cold and 35.2 at ff_hot_1v71 (make crossings) against 8, so the case partly holds and stands in the pending list; the crossing runs (make crossings, built)
    * - DR16
      - moderate
      - C_v at three times the varactor keeps 0.68 of the span, so overlap falls to about 17 MHz
      - Varactor sized with the span after C_v budgeted at each corner
-     - band_overlap and band_overlap_mismatch (built), 26.5 MHz at ss_cold
+     - band_overlap and band_overlap_mismatch (built), 23.9 MHz at ss_cold with the core and varactor extracted
    * - DR17
      - moderate
      - Both R_v load the vvar divider, so the gates settle in 28 to 35 ns
@@ -111,9 +111,44 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - With vtune at 0 V the gate-to-well voltage reaches 1.97 V at ff, -40 C, 1.89 V
      - Stress checked with vtune at 0 V and at vdd
-     - char.py stress (built, the case holds, about 2.02 V expected in the top band); the stress bench is not built and the case is pending
+     - the stress bench (built): 1.967 V at ff_hot and 2.028 V at ff_cold_1v89 (make crossings), so the case holds and stands in the pending list with the attempts in the design notes
    * - DR19
      - moderate
      - A two-nfet stack for vvar moves against the C-V at the corners
      - vvar is a resistor divider
-     - char.py vref and ceff at four corners (built); the kvco bench is not built
+     - char.py vref and ceff at four corners (built); the kvco bench (built)
+
+Review runs of the first circuit
+--------------------------------
+
+A review run of the first circuit (chain deck, bands 0, 3 and 7 at vtune 0.2, 0.85 and 1.5 V, code 7, schematic) found four faults that the corner rows would hit. They are the first test cases of the project's tuning, Kvco and stress rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3.1
+     - serious
+     - Tuning flat or falling above vtune 0.85 V, band 0 at ff_hot 3.1441 GHz at 0.85 V and 3.1432 GHz at 1.5 V (DR8 held)
+     - Varactor gates AC-coupled from vvar
+     - tuning_step and the kvco bench at every corner (built), Kvco positive at every corner and crossing; the spread row is open
+   * - R3.2
+     - serious
+     - Range too high, lowest point 2.460 GHz at ff_hot and 2.478 GHz at ff, 85 C, 1.71 V, over the 2.36 GHz limit
+     - About 0.15 pF more differential capacitance, typical range re-centred, then the centring MIM re-sized after extraction
+     - coverage_low at ff_hot, 2.2835 GHz with the core and varactor extracted (built), and make crossings
+   * - R3.3
+     - serious
+     - Overstress at ff_hot, code 7, band 3: core nfet gate-source 1.97 V, core pfet source-drain 1.96 V
+     - Bias codes 3 and 4, C_c 0.2 pF
+     - device_stress and device_stress_startup (built), 1.912 and 1.914 V at ff_hot
+   * - R3.4
+     - serious
+     - Pushing of -206 MHz/V at tt, band 3, against 120 MHz/V, through the DC-coupled varactor
+     - Varactor AC-coupled from its own divider
+     - pushing at every corner (built), 97.7 MHz/V at worst; make crossings for the 1.71 V corners

@@ -34,34 +34,46 @@ The codes are fixed at design, with no per-part trim. Each is the lowest code th
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, from `signoff run signoff/vco.toml` (benches under `bench/`, measured by `measure/`). The worst of the three corners is given with the corner where it falls. The varactors, core and bank are not drawn yet, so nothing here is extracted.
+The figures below are from one CI run of `signoff run signoff/vco.toml` (benches under `bench/`, measured by `measure/`). The core and the varactor pair are simulated from their extracted layout (C only). The bank is drawn and checked on its own extraction in `signoff/tank.toml`, but in the macro benches it runs as a schematic with its extracted tank wiring as a fixed load, and the DAC, vvar reference, buffer and inductor are schematics. signoff therefore reports these rows "on the schematic". The worst of the three corners is given with the corner where it falls.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Lowest frequency, every band, vtune 0.2 to 1.5 V (tune) | at most 2.36 GHz | 2.2024 GHz | 2.0956 GHz | 2.3205 GHz |
-| Highest frequency (tune) | at least 2.52 GHz | 2.7450 GHz | 2.6445 GHz | 2.8580 GHz |
-| Least band overlap (tune) | at least 10 MHz | 29.8 MHz | 26.5 MHz | 32.9 MHz |
-| Least buffer output into the divider (tune) | at least 400 mVpp | 1829 mVpp | 1769 mVpp | 1838 mVpp |
-| Start-up t90, worst band (startup) | at most 150 ns | 32.9 ns | 75.9 ns | 19.1 ns |
-| Envelope deviation after start-up, worst band (startup) | at most 5% | 0.90% | 1.21% | 1.01% |
+| Lowest frequency, every band, vtune 0.2 to 1.5 V (tune) | at most 2.36 GHz | 2.1769 GHz | 2.0793 GHz | 2.2835 GHz |
+| Highest frequency (tune) | at least 2.52 GHz | 2.6940 GHz | 2.6095 GHz | 2.7879 GHz |
+| Least band overlap (tune) | at least 10 MHz | 27.0 MHz | 23.9 MHz | 29.6 MHz |
+| Least buffer output into the divider (tune) | at least 400 mVpp | 1824 mVpp | 1754 mVpp | 1834 mVpp |
+| Start-up t90, worst band (startup) | at most 150 ns | 35.6 ns | 86.4 ns | 20.8 ns |
+| Envelope deviation after start-up, worst band (startup) | at most 5% | 0.93% | 1.40% | 1.08% |
 | Supply current, band 7 (idd) | at most 9 mA at tt | 3.73 mA | | |
-| Supply current, band 0 (idd, stretch) | at most 4 mA at tt | 3.33 mA | | |
-| Pushing, band 3, vtune 0.85 V (pushing) | at most 120 MHz/V | 102.5 MHz/V | 84.8 MHz/V | 105.9 MHz/V |
+| Supply current, band 0 (idd, stretch) | at most 4 mA at tt | 3.32 mA | | |
+| Pushing, band 3, vtune 0.85 V (pushing) | at most 120 MHz/V | 95.9 MHz/V | 78.2 MHz/V | 97.7 MHz/V |
 | VCO over divider frequency (chain) | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 |
-| Least rise of f over a half vtune range (tune) | at least 10 MHz | 33.0 MHz | 23.4 MHz | 39.6 MHz |
-| Peak device voltage, kicked (tune) | at most 1.95 V | 1.816 V | 1.724 V | 1.921 V |
-| Peak device voltage during start-up (startup) | at most 1.95 V | 1.818 V | 1.724 V | 1.932 V |
+| Least rise of f over a half vtune range (tune) | at least 10 MHz | 30.5 MHz | 21.6 MHz | 37.3 MHz |
+| Least local Kvco, bands 0 and 7, seven vtune points (kvco) | above 0 | 21.3 MHz/V | 13.5 MHz/V | 29.9 MHz/V |
+| Greatest over least local Kvco (kvco) | at most 8 | 5.88 | 9.49, missed | 4.05 |
+| Peak device voltage, kicked (tune) | at most 1.95 V | 1.815 V | 1.723 V | 1.912 V |
+| Peak device voltage during start-up (startup) | at most 1.95 V | 1.813 V | 1.723 V | 1.914 V |
+| Peak device voltage, band 0, vtune at 0 V and at vdd (stress) | at most 1.95 V | 1.883 V | 1.789 V | 1.967 V, missed |
 
-The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 29.76 MHz and the least output swing 1726 mVpp. Phase noise and the model's agreement with the transistors are not built yet, and they stand in `signoff/pending` with every other open item.
+The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 26.86 MHz and the least output swing 1771 mVpp. The two missed rows are the project's own and stand in `signoff/pending` with their attempts (doc/design_notes.md, the two open design failures). Phase noise and the model's agreement with the transistors are not built yet.
+
+The drawn blocks alone, on their extraction (`signoff run signoff/tank.toml`, zero DRC errors in the KLayout deck and Magic, LVS match):
+
+| Block | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| vco_core | Differential conductance at the operating point, code 4 (core_gm) | at least 2.35 mS | 4.47 mS | 3.37 mS | 4.80 mS |
+| vco_varactor | Swing-averaged span a side, vtune 0.2 to 1.5 V (var_ceff) | at least 110 fF | 135.8 fF | 141.2 fF | 127.8 fF |
+| vco_bank | On Q, all units on (bank_ac) | at least 50 | 66.3 | 61.7 | 62.3 |
+| vco_bank | On over off capacitance (bank_ac) | at least 4 | 2.82, missed | 3.01, missed | 2.64, missed |
 
 ## Set-up and use
 
 `signoff` is a required tool. It is the project's sign-off command, and it needs ngspice and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. The Python packages are pinned in `requirements.txt`.
 
-    make chain      # main job: installs the Python packages, then runs the chain bench at tt and prints the VCO frequency and divider ratio
+    make chain      # main job: installs the Python packages, draws the layout, then runs the chain bench at tt and prints the VCO frequency and divider ratio
     make test       # installs the Python packages and runs the measurement tests
 
-`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout (`make layout`, which writes build/gds/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs every bench of signoff/vco.toml at the five crossings of bench/crossings.toml, and `make layout-png` redraws the layout pictures in doc/ (all outside CI, minutes each).
+`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout (`make layout`, which writes build/gds/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), and `make layout-png` redraws the layout pictures in doc/ (all outside CI, minutes each).
 
 | Folder | Contents |
 |---|---|

@@ -41,7 +41,7 @@ Each side has six pfet_01v8 devices (W = 14, L = 0.5, nf = 7) with source, drain
 | C_v | cap_mim_m3_1 22.8 x 22.8, 1.05 pF | 3.07 times the accumulated 343 fF a side |
 | R_v | res_high_po 0.35 x 9, 10 kohm | under 5% of Rp seen at the tank |
 | vco_vref | 3 upper and 7 lower units of about 1 kohm, nfet foot switch on en, 1 pF filter | vvar = 0.687 vdd, 2.1 kohm Thevenin |
-| Centring MIM | 20.6 x 20.6, 0.86 pF a side | puts the tt range at 2.20 to 2.74 GHz |
+| Centring MIM | 19.2 x 19.2, 0.75 pF a side | puts the tt range at 2.177 to 2.694 GHz with the core and varactor extracted (tune at tt) |
 
 The quasi-static C-V of one device (char.py cv, gate ramped against the well) shows the accumulation and inversion edges that the AC coupling keeps apart.
 
@@ -112,6 +112,20 @@ The startup bench seeds the oscillation with a trrandom current across the tank 
 | Noise (pA/rtHz) | 4.45 | 4.58 | 4.70 | 4.82 | 4.94 | 5.05 | 5.16 | 5.27 |
 | Rp (ohm) | 837 | 791 | 749 | 712 | 679 | 649 | 622 | 598 |
 
+## Crossing runs
+
+`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches of signoff/vco.toml once at five crossings that the specification's ranges allow, through bench/crossings.toml, with the core and varactor extracted as in the macro benches. The figures below are from one such run. The rows of the specification hold at all five. The two project rows that miss at ss_cold or ff_hot miss at some crossings as well.
+
+| Crossing | Process, vdd, temp, res and cap | Lowest f | Highest f | Least overlap | Least swing | Worst t90 | Pushing | Kvco least, spread | Peak device voltage (tune, startup, stress) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.0790 GHz | 2.5987 GHz | 21.7 MHz | 1487 mVpp | 58.9 ns | 96.7 MHz/V | 11.4 MHz/V, 10.8 (missed) | 1.731, 1.732, 1.749 V |
+| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.2906 GHz | 2.8017 GHz | 31.3 MHz | 1554 mVpp | 27.0 ns | 116.4 MHz/V | 3.9 MHz/V, 35.2 (missed) | 1.730, 1.732, 1.764 V |
+| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0678 GHz | 2.5865 GHz | 11.3 MHz | 2037 mVpp | 27.5 ns | 85.3 MHz/V | 12.1 MHz/V, 9.09 (missed) | 1.940, 1.940, 2.028 V (missed) |
+| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.2975 GHz | 2.8154 GHz | 41.1 MHz | 1508 mVpp | 52.3 ns | 99.7 MHz/V | 16.5 MHz/V, 9.08 (missed) | 1.722, 1.723, 1.759 V |
+| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0698 GHz | 2.5879 GHz | 14.0 MHz | 2146 mVpp | 32.1 ns | 81.7 MHz/V | 24.3 MHz/V, 4.34 | 1.913, 1.918, 1.992 V (missed) |
+
+The divider divided by exactly 2 and the envelope settled within 1.03% at every crossing. The thin margins are worth noting. At ff_cold_1v89 the least band overlap is 11.3 MHz (cap high with fast transistors), the core pfet's source-drain voltage comes within 10 mV of 1.95 V in band 0, and pushing at ff_hot_1v71 is 116.4 MHz/V against 120. The stress misses are the varactor gate over the well with vtune at 0 V, and the Kvco misses are the flat ends of vtune, both described under the open design failures below.
+
 ## Core layout
 
 The core is drawn by layout/draw.py (`make layout`) from the device primitives in layout/devices.py, and lands in build/gds/vco_core.gds. The pfet pair sits at the top in its n-well inside an n+ ring to vdd, the two 10 x 10 um coupling MIMs in the middle with the bias resistors beside them, the nfet pair at the bottom inside a p+ ring to vss, and the enable inverter with the vbn pull-down at the top left. Each pair is one row of two-finger units in ABBA order, with a dummy at each end whose gate and diffusion are on the row's rail, so LVS drops it. The tank buses run vertically on met4 and met5, tankp left of the axis and tankn right of it, and each lands on the met4 top plate of the MIM on its side. The met3 bottom plate goes down through via2 to an m2 tee that reaches the resistor head and the nfet gate line, so a gate node touches only the plate, the resistor and the nfet gates.
@@ -181,6 +195,10 @@ Extraction adds about 30 fF a side at both ends of vtune. Each gate node carries
 
 The chain bench at tt, with both the core and the varactor extracted through a copy of signoff/vco.toml in build/ (parasitics "c"), gives 2.3995 GHz and 1.6751 Vpk. The same bench with only the core extracted, run on the same netlists, gives 2.4217 GHz and 1.6764 Vpk, so the varactor's wiring costs 22 MHz. The stress bench at tt with the same copy resolves its probes on xvco.xvar.gatep and xvco.xvar.gaten, and gives a varactor peak of 1.880 V. The other benches were not run on the extracted varactor.
 
+## Drawn blocks in the macro benches
+
+signoff/vco.toml gives the core and the varactor pair their layout, so every macro bench simulates them from their C-only extraction. The bank stays a schematic there. The tune, startup and stress benches probe its switch terminals as v(xvco.xbank.xu0.a), and with the bank extracted that net is named xvco.xbank.xu0_a and signoff sim leaves the probe as written, so those benches stop. Until that is resolved the macro carries the bank's extracted tank wiring as a fixed load (47 fF from each tank node to ground and 16 fF between them, from signoff/tank.toml), and the drawn bank is judged alone in signoff/tank.toml. The load leaves out the extra wiring on the switch terminals, which lowers the bank step from 43.1 to 38.0 fF at tt (bank_ac). With these loads the centring MIM was re-sized (see the design failures below), and the rows of the README's results table come from that configuration.
+
 ## Design failures
 
 ### Varactor capacitance turned back up at high vtune
@@ -201,11 +219,11 @@ Ten equal units under a W = 20 pfet header gave d vvar / d vdd of 0.707 at ss_co
 
 ### Varactor gate over 1.95 V with vtune at 0 V (open)
 
-DR18 in the plan's review predicted that an empty loop filter would overstress the varactor, and the stress bench confirms it. With vtune at 0 V the accumulated gate sits at vvar plus about 0.75 of the tank swing, 1.980 V gate to well at ff_hot (stress at ff_hot) and 2.036 V at ff_cold_1v89 (char.py ends), against 1.95 V. At tt it is 1.894 V. The row stands unmet in the pending list with the attempts of the next note, because every change that brought this peak down lost the top of the tuning range at the fast-hot corners.
+DR18 in the plan's review predicted that an empty loop filter would overstress the varactor, and the stress bench confirms it. With vtune at 0 V the accumulated gate sits at vvar plus about 0.75 of the tank swing, 1.980 V gate to well at ff_hot (stress at ff_hot) and 2.036 V at ff_cold_1v89 (char.py ends), against 1.95 V. At tt it is 1.894 V. With the core and varactor extracted the stress bench reads 1.967 V at ff_hot (CI run of signoff/vco.toml). The row stands unmet in the pending list with the attempts of the next note, because every change that brought this peak down lost the top of the tuning range at the fast-hot corners.
 
 ### Kvco flat at the ends of vtune (open)
 
-The kvco bench gives a ratio of greatest to least local Kvco of 5.67 at tt, 9.37 at ss_cold and 4.22 at ff_hot (kvco at each corner), and 30.3 at ff_hot_1v71 and 8.98 at ff_cold_1v89 (char.py ends), against 8. At ss_cold the bottom of the range is flat (band 7 rises 3.1 MHz from vtune 0.2 to 0.42 V) because the gate never leaves accumulation. At ff_hot_1v71 the top is flat (band 0 rises 1.7 MHz from 1.28 to 1.5 V) because the gate's negative swing reaches inversion, with holes supplied by the source and drain on vtune. The swing-averaged C-V falls only between its inversion minimum and about 0.6 V above the accumulation edge. With vvar proportional to vdd that window can't cover vtune 0.2 to 1.5 V at both 1.71 V corners and also keep vvar plus the accumulated swing under 1.95 V at 1.89 V.
+The kvco bench gives a ratio of greatest to least local Kvco of 5.67 at tt, 9.37 at ss_cold and 4.22 at ff_hot (kvco at each corner), and 30.3 at ff_hot_1v71 and 8.98 at ff_cold_1v89 (char.py ends), against 8. With the core and varactor extracted they are 5.88, 9.49 and 4.05 at tt, ss_cold and ff_hot (CI run of signoff/vco.toml). At ss_cold the bottom of the range is flat (band 7 rises 3.1 MHz from vtune 0.2 to 0.42 V) because the gate never leaves accumulation. At ff_hot_1v71 the top is flat (band 0 rises 1.7 MHz from 1.28 to 1.5 V) because the gate's negative swing reaches inversion, with holes supplied by the source and drain on vtune. The swing-averaged C-V falls only between its inversion minimum and about 0.6 V above the accumulation edge. With vvar proportional to vdd that window can't cover vtune 0.2 to 1.5 V at both 1.71 V corners and also keep vvar plus the accumulated swing under 1.95 V at 1.89 V.
 
 Each attempt below was run on a variant netlist in build/ that was not kept. The first three were screened with the swing-averaged capacitance method of char.py ceff and a tank model fitted to the kvco bench, the others with char.py ends (the kvco and stress benches at a corner). In the 0.72 and 0.85 trials the second tap was an ideal scaled copy of vvar, so they test the bias split and not a divider.
 
@@ -221,6 +239,10 @@ Each attempt below was run on a variant netlist in build/ that was not kept. The
 | Source and drain on vss, well on vtune, vvar 0.50 vdd | 3.30 at ss_cold, 5.07 at ff_hot_1v71 | 1.891 V, well to source at vtune = vdd | meets both rows at every corner and crossing, but departs from the specification's varactor |
 
 The last one removes the inversion edge altogether, since the channel can't invert when the source and drain sit below the gate. It met every row at tt, ss_cold and ff_hot on the schematic (tune, startup, pushing, kvco and stress at each corner, 8 mismatch samples of tune at tt), with pushing of 102.6 MHz/V at worst and the varactor Q at the top of vtune falling from about 21 to 13 at tt. The specification, however, describes the varactors with source, drain and bulk all on vtune, so we kept that connection and left both rows open. The grounded connection is the fix we would propose to the owner of the specification.
+
+### Top of the range under 2.52 GHz after extraction
+
+The centring MIM was first sized on the schematic (20.6 x 20.6 um, tt range 2.202 to 2.745 GHz). With the core and varactor extracted and the drawn bank's tank wiring added as a fixed load, band 0 at vtune 1.5 V fell to 2.5059 GHz at ss_cold (tune at ss_cold), under the 2.52 GHz coverage limit. The extraction added about 150 fF to each tank node (43.5 fF of core wiring, about 30 fF on the varactor and 47 fF plus 16 fF between the nodes in the bank). We shrank the centring MIM to 19.2 x 19.2 um, which gives 2.6095 GHz at ss_cold and 2.2835 GHz at the bottom of band 7 at ff_hot (tune at each corner), so both coverage rows keep about 80 MHz of margin.
 
 ### Core stopped at ss_cold with vbn at 0.5 of vdd
 
