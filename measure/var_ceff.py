@@ -7,7 +7,7 @@ from waveform import MeasureError, about, main, read_wrdata, time_mean
 
 F_TANK = 2.44e9
 CYCLES = 20
-POINTS = ("low", "high")        # vtune 0.2 and 1.5 V
+POINTS = ("0.2", "1.5")         # vtune
 GATE_DRIFT_V = 0.005
 
 

@@ -44,15 +44,15 @@ def test_unsettled_gate_fails(script, tmp_path):
 
 def test_missing_file_fails(script, tmp_path):
     case.case(tmp_path)
-    (tmp_path / "var_ceff_high.txt").unlink()
+    (tmp_path / "var_ceff_1.5.txt").unlink()
     code, result, error = script("var_ceff", tmp_path)
     assert code == 1 and not result
-    assert "var_ceff_high.txt: missing" in error
+    assert "var_ceff_1.5.txt: missing" in error
 
 
 def test_short_run_fails(script, tmp_path):
     case.case(tmp_path)
-    path = tmp_path / "var_ceff_low.txt"
+    path = tmp_path / "var_ceff_0.2.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:1] + lines[-2000:]) + "\n")
     code, result, error = script("var_ceff", tmp_path)
@@ -62,10 +62,10 @@ def test_short_run_fails(script, tmp_path):
 
 def test_garbled_file_fails(script, tmp_path):
     case.case(tmp_path)
-    path = tmp_path / "var_ceff_low.txt"
+    path = tmp_path / "var_ceff_0.2.txt"
     lines = path.read_text().splitlines()
     lines[100] = "1.4e-07 0.85 nonsense"
     path.write_text("\n".join(lines) + "\n")
     code, result, error = script("var_ceff", tmp_path)
     assert code == 1 and not result
-    assert "var_ceff_low.txt" in error
+    assert "var_ceff_0.2.txt" in error

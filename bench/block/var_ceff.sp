@@ -22,21 +22,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save tankp tankn vtp#branch vtn#branch xvar.gatep xvar.gaten
-tran 5p 150n 133n 5p
-linearize
-let itankp = -i(vtp)
-let itankn = -i(vtn)
-let gatep = v(xvar.gatep)
-let gaten = v(xvar.gaten)
-wrdata var_ceff_low.txt tankp tankn itankp itankn gatep gaten
-destroy all
-alter vtune dc = 1.5
-tran 5p 150n 133n 5p
-linearize
-let itankp = -i(vtp)
-let itankn = -i(vtn)
-let gatep = v(xvar.gatep)
-let gaten = v(xvar.gaten)
-wrdata var_ceff_high.txt tankp tankn itankp itankn gatep gaten
+foreach vt 0.2 1.5
+  alter vtune dc = $vt
+  tran 5p 150n 133n 5p
+  linearize
+  let itankp = -i(vtp)
+  let itankn = -i(vtn)
+  let gatep = v(xvar.gatep)
+  let gaten = v(xvar.gaten)
+  wrdata var_ceff_{$vt}.txt tankp tankn itankp itankn gatep gaten
+  destroy all
+end
 .endc
 .end

@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 from corners import CORNERS, header
+from var_ceff import fundamental
 from waveform import MeasureError, settled_oscillation
 
 F_TANK = 2.44e9
@@ -148,13 +149,6 @@ def cv(corners, netlist, out):
 
 # swing-averaged capacitance
 
-def fundamental(t, v, f):
-    w = 2 * np.pi * f
-    basis = np.column_stack((np.sin(w * t), np.cos(w * t), np.ones_like(t)))
-    coef = np.linalg.lstsq(basis, v, rcond=None)[0]
-    return coef
-
-
 def ceff_point(run):
     t = run[:, 0]
     periods = int((t[-1] - t[0]) * F_TANK)
@@ -162,8 +156,8 @@ def ceff_point(run):
         raise CharError(f"only {periods} periods kept")
     keep = t <= t[0] + periods / F_TANK
     t, vtank, itank, gatep, gaten, vtune, vvar = (run[keep, k] for k in (0, 1, 3, 5, 7, 9, 11))
-    vs, vc, _ = fundamental(t, vtank, F_TANK)
-    is_, ic, _ = fundamental(t, itank, F_TANK)
+    vs, vc = fundamental(t, vtank, F_TANK)
+    is_, ic = fundamental(t, itank, F_TANK)
     amplitude = np.hypot(vs, vc)
     phase = np.arctan2(vc, vs)
     # current resolved against the tank voltage: in phase is loss, quadrature is capacitance

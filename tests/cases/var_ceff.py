@@ -3,6 +3,8 @@ import os
 
 import numpy as np
 
+from cases.generate import write_wrdata
+
 F0 = 2.44e9
 STEP = 5e-12
 DURATION = 17e-9
@@ -28,12 +30,11 @@ def columns(cap, drift=0.0, phase=0.4):
 
 
 def write(path, data):
-    names = list(data)
-    table = np.column_stack([data[name] for name in names])
-    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.12e")
+    vectors = dict(data)
+    write_wrdata(path, vectors.pop("time"), vectors)
 
 
 def case(folder, low=CAP_LOW, high=CAP_HIGH, drift=0.0):
     os.makedirs(folder, exist_ok=True)
-    write(os.path.join(folder, "var_ceff_low.txt"), columns(low, drift))
-    write(os.path.join(folder, "var_ceff_high.txt"), columns(high, drift))
+    write(os.path.join(folder, "var_ceff_0.2.txt"), columns(low, drift))
+    write(os.path.join(folder, "var_ceff_1.5.txt"), columns(high, drift))
