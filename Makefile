@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/vco.toml
 
-.PHONY: deps chain test signoff char codes layout layout-png crossings
+.PHONY: deps chain test signoff char codes layout layout-png crossings datasheet-png
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -49,3 +49,7 @@ layout-png: deps
 	$(PYTHON) layout/draw.py vco_core --png doc/core_layout.png
 	$(PYTHON) layout/draw.py vco_varactor --png doc/varactor_layout.png
 	$(PYTHON) layout/draw.py vco_bank --png doc/bank_layout.png
+
+# datasheet plots in doc/ from the runs of `make signoff`, or RUNS=another run folder
+datasheet-png: deps
+	$(PYTHON) doc/plots.py $(RUNS)

@@ -392,10 +392,29 @@ def startup_runs(corner, points, netlist, out):
 
 # command line
 
+# bank switch and MIM sweep with the drawn bank's wiring
+
+def bank_sweep(netlist, out):
+    folder = simulate(("bank_sweep.sp", "tt", "sweep", {}, {}, netlist, out))
+    with open(os.path.join(folder, "run.log")) as log:
+        rows = [line.split() for line in log if re.match(r"(on|off) \d", line)]
+    on = {(r[1], r[2]): (float(r[3]), float(r[4])) for r in rows if r[0] == "on"}
+    off = {(r[1], r[2]): float(r[3]) for r in rows if r[0] == "off"}
+    if not on or set(on) != set(off):
+        raise CharError(f"{folder}: on and off points do not pair up")
+    print("switch um  MIM um  on fF  on Q  off fF  step fF  ratio")
+    for key in sorted(on, key=lambda k: (float(k[0]), float(k[1]))):
+        cap_on, q_on = on[key]
+        step = (cap_on - off[key]) / 7
+        print(f"{key[0]:>9}  {key[1]:>6}  {cap_on:5.1f}  {q_on:4.1f}  {off[key]:6.1f}  {step:7.1f}"
+              f"  {cap_on / off[key]:5.2f}")
+    return on, off
+
+
 def main():
     global JOBS
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", nargs="+", choices=["all", "cv", "ceff", "stress", "vref", "plan", "edges", "codes", "codecheck", "noise", "ends"])
+    parser.add_argument("what", nargs="+", choices=["all", "cv", "ceff", "stress", "vref", "plan", "edges", "codes", "codecheck", "noise", "ends", "bank"])
     parser.add_argument("--netlist", default=os.path.join(ROOT, "netlist"))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "char"))
     parser.add_argument("--amp", type=float, default=0.8)
@@ -437,6 +456,8 @@ def main():
             startup_runs(args.corner, [(b, c) for b in bands for c in codes], args.netlist, args.out)
         if "ends" in args.what:
             failed |= ends(args.corner.split(","), args.netlist, args.out)
+        if "bank" in args.what:
+            bank_sweep(args.netlist, args.out)
         if "codecheck" in args.what:
             for corner in args.corner.split(","):
                 rows = startup_runs(corner, [(b, None) for b in range(8)], args.netlist, args.out)

@@ -1,0 +1,284 @@
+"""Model bench: block drive runs, the oscillator at every band and vtune, and their agreement."""
+import csv
+import os
+import re
+import resource
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import noise, spice  # noqa: E402
+from model.blocks import F_DRIVE, MeasureError, Plan, Runs, label, read_blocks  # noqa: E402
+from model.oscillator import read_oscillations  # noqa: E402
+from model.tank import BANDS, VTUNE_POINTS, VTUNE_RANGE, Model, ModelError  # noqa: E402
+
+JOBS = 3
+CURVE_STEP_V = 0.05
+MID = 1
+OSCILLATION_GROUPS = ((0, 1), (2, 3), (4, 5), (6, 7))
+TUNE_DECK = os.path.join(ROOT, "bench", "tune.sp")
+
+# The tune bench's own deck, stopped at 30 ns and kept from 19 ns (23 cycles at 2.08 GHz).
+# The varactor gates are still settling after the kick, with R_v (C_v + C_var) near 19 ns at
+# ss_cold. A 20 ns stop came out up to 0.088 % under the tune bench's 40 ns figures there, and
+# the 30 ns stop is within 0.013 % (tt), 0.035 % (ss_cold) and 0.024 % (ff_hot) of them.
+OSCILLATION_STOP = "30n"
+OSCILLATION_SAVE = "19n"
+
+# drive runs: step, stop and first saved time
+CORE_TRAN = ("5p", "16n", "9n")
+VARACTOR_TRAN = ("10p", "20n", "13n")
+TANK_TRAN = ("5p", "20n", "13n")
+# the inductor and fixed loads at the fundamental and at the third harmonic
+AC_SWEEP = (79, 1.8e9, 9.6e9)
+DRIVE_VCM = 0.85
+
+
+def sweep(values):
+    return " ".join(label(value) for value in values)
+
+
+def fixed_loads(path=os.path.join(ROOT, "netlist", "gotailless_vco.sp")):
+    """The macro's own elements that sit only on the tank nodes and vss (MIMs and wire loads)."""
+    with open(path) as handle:
+        text = handle.read()
+    body = re.search(r"^\.subckt gotailless_vco\b.*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise spice.RunError(f"{os.path.basename(path)}: no gotailless_vco subcircuit")
+    lines = []
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*+.":
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":
+            positional = [word for word in words[1:] if "=" not in word]
+            nodes, cell = positional[:-1], positional[-1]
+        else:
+            nodes, cell = words[1:3], None
+        if kind not in "XC" or (cell or "").startswith("vco_"):
+            continue
+        if set(nodes) <= {"tankp", "tankn", "vss"}:
+            lines.append(line.split("$")[0].rstrip())
+    if not lines:
+        raise spice.RunError(f"{os.path.basename(path)}: no fixed tank loads found")
+    return "\n".join(lines)
+
+
+def oscillation_body(bands):
+    """The tune bench's deck for some bands, shortened, with the supply current saved."""
+    with open(TUNE_DECK) as handle:
+        text = handle.read()
+    bench = os.path.join(ROOT, "bench")
+    edits = [
+        (r"^\.include \.\./netlist/gotailless_vco\.sp\n", ""),
+        (r"^\.include cml_div2\.sp\n", ""),
+        (r"^\.include drive\.sp$", f".include {bench}/drive.sp"),
+        (r"^(\s*foreach band) 0 1 2 3 4 5 6 7$", r"\1 " + " ".join(str(band) for band in bands)),
+        (r"^(\s*)tran 4p 40n 20n$", rf"\1save vdd#branch\n\1tran 4p {OSCILLATION_STOP} {OSCILLATION_SAVE}"),
+        (r"^(\s*)(let vtank = .*)$", r"\1\2\n\1let idd = -i(vdd)"),
+        (r"^(\s*wrdata tune_b\{\$band\}_v\{\$point\}\.txt vtank)", r"\1 idd"),
+    ]
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if count != 1:
+            raise spice.RunError(f"tune.sp: {pattern} found {count} times, once expected")
+    # the title line is the deck writer's
+    return text.split("\n", 1)[1]
+
+
+def write_decks(corner, plan):
+    common = {"BENCH": os.path.join(ROOT, "bench"), "FREQ": f"{F_DRIVE:g}"}
+    spice.deck(corner, "core", "core: vco_core at its bias codes, driven tank", dict(
+        common, BANDS=" ".join(str(band) for band in plan.code_bands.values()),
+        OFFSETS=sweep(plan.offsets), AMPLITUDES=sweep(plan.core_amplitudes),
+        PHASES=sweep((-1,) + plan.phases), THIRD=plan.third,
+        STEP=CORE_TRAN[0], STOP=CORE_TRAN[1], START=CORE_TRAN[2]))
+    spice.deck(corner, "var", "var: vco_varactor and vco_vref, driven tank", dict(
+        common, VCM=DRIVE_VCM, VTUNE=sweep(plan.vtune), AMPLITUDES=sweep(plan.var_amplitudes),
+        STEP=VARACTOR_TRAN[0], STOP=VARACTOR_TRAN[1], START=VARACTOR_TRAN[2]))
+    spice.deck(corner, "tank", "tank: vco_bank, vco_buffer, vco_inductor and the fixed loads", dict(
+        common, VCM=DRIVE_VCM, BANDS="0 7", AMPLITUDES=sweep(plan.tank_amplitudes),
+        STEP=TANK_TRAN[0], STOP=TANK_TRAN[1], START=TANK_TRAN[2],
+        AC_POINTS=AC_SWEEP[0], AC_START=f"{AC_SWEEP[1]:g}", AC_STOP=f"{AC_SWEEP[2]:g}",
+        FIXED=fixed_loads()))
+    names = []
+    for bands in OSCILLATION_GROUPS:
+        name = "osc_" + "".join(str(band) for band in bands)
+        path = spice.deck(corner, "osc", f"{name}: oscillator, bands {bands}",
+                          {"BODY": oscillation_body(bands)}, macro=True)
+        os.replace(path, os.path.join(corner.folder, f"{name}.sp"))
+        names.append(name)
+    # longest first, so the workers finish together
+    return names + ["core", "var", "tank"]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Clock:
+    """Wall and ngspice CPU time of each step."""
+
+    def __init__(self):
+        self.steps = []
+        self.wall = time.time()
+        self.cpu = cpu_seconds()
+
+    def lap(self, name):
+        wall, cpu = time.time(), cpu_seconds()
+        self.steps.append((name, wall - self.wall, cpu - self.cpu))
+        self.wall, self.cpu = wall, cpu
+
+
+# comparison with the oscillator runs
+
+def compare(model, measured):
+    """Model against transistors at every band and vtune point."""
+    f_run, amp_run, idd_run = measured
+    rows = []
+    for band in range(BANDS):
+        for point, vtune in enumerate(VTUNE_POINTS):
+            f, fundamental = model.solve(band, vtune)
+            amplitude = model.peak(f, band, vtune, fundamental)
+            rows.append({
+                "band": band, "vtune_v": vtune,
+                "f_model_ghz": f / 1e9, "f_transistor_ghz": f_run[band, point] / 1e9,
+                "error_pct": 100 * (f - f_run[band, point]) / f_run[band, point],
+                "amp_model_vpk": amplitude, "amp_transistor_vpk": amp_run[band, point],
+                "amp_error_pct": 100 * (amplitude - amp_run[band, point]) / amp_run[band, point],
+                "idd_ma": 1e3 * idd_run[band, point],
+            })
+    return rows
+
+
+def agreement_figures(rows):
+    worst = max(rows, key=lambda row: abs(row["error_pct"]))
+    figures = [
+        ("freq_error_max_pct", abs(worst["error_pct"])),
+        ("freq_error_band", worst["band"]),
+        ("freq_error_vtune_v", worst["vtune_v"]),
+        ("amp_error_max_pct", max(abs(row["amp_error_pct"]) for row in rows)),
+    ]
+    figures += [(f"freq_error_b{row['band']}_v{VTUNE_POINTS.index(row['vtune_v'])}_pct",
+                 row["error_pct"]) for row in rows]
+    figures += [(f"idd_b{row['band']}_ma", row["idd_ma"])
+                for row in rows if row["vtune_v"] == VTUNE_POINTS[MID]]
+    return figures
+
+
+def operating_figures(point):
+    return [
+        ("op_band", point["band"]),
+        ("op_vtune_v", point["vtune"]),
+        ("op_amp_vpk", point["amp_vpk"]),
+        ("op_c_diff_ff", point["c_diff_f"] * 1e15),
+        ("op_g_tank_ms", point["g_tank_s"] * 1e3),
+        ("op_q_tank", point["q_tank"]),
+        ("kvco_mhz_per_v", point["kvco_hz_per_v"] / 1e6),
+        ("k_bias_mhz_per_v", point["k_bias_hz_per_v"] / 1e6),
+    ]
+
+
+# outputs for the datasheet
+
+def write_csv(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value
+                             for key, value in row.items()})
+
+
+def curves(model):
+    grid = np.round(np.arange(VTUNE_RANGE[0], VTUNE_RANGE[1] + CURVE_STEP_V / 2, CURVE_STEP_V), 4)
+    rows = []
+    for band in range(BANDS):
+        for vtune in grid:
+            f, fundamental = model.solve(band, vtune)
+            amplitude = model.peak(f, band, vtune, fundamental)
+            rows.append({"band": band, "vtune_v": float(vtune), "f_model_ghz": f / 1e9,
+                         "amp_model_vpk": amplitude})
+    return rows
+
+
+def report(corner, model, point, rows, terms, clock):
+    w = 2 * np.pi * F_DRIVE
+    lines = [f"Model bench at {corner.name} ({corner.vdd} V, {corner.temp} C), core and varactor "
+             "as given by the corner's cell netlist", "", "Blocks at 2.44 GHz, 1.6 V differential peak"]
+    blocks = [
+        ("inductor L", f"{model.inductance * 1e9:.3f} nH, series {model.series_r:.2f} ohm, "
+                       f"own {model.inductor_c * 1e15:.1f} fF"),
+        ("fixed loads", f"{model.fixed(F_DRIVE).imag / w * 1e15:.1f} fF"),
+        ("bank unit on", f"{model.bank_on.capacitance(1.6) * 1e15:.2f} fF, "
+                         f"{model.bank_on.conductance(1.6) * 1e6:.2f} uS"),
+        ("bank unit off", f"{model.bank_off.capacitance(1.6) * 1e15:.2f} fF, "
+                          f"{model.bank_off.conductance(1.6) * 1e6:.2f} uS"),
+        ("buffer", f"{model.buffer.capacitance(1.6) * 1e15:.2f} fF, "
+                   f"{model.buffer.conductance(1.6) * 1e6:.2f} uS"),
+    ]
+    for (code, offset), core in sorted(model.cores.items()):
+        if offset == 0:
+            blocks.append((f"core, code {code}", f"{core.capacitance(1.6) * 1e15:.2f} fF, "
+                                                  f"{core.conductance(1.6) * 1e3:.3f} mS"))
+    for vtune in VTUNE_POINTS:
+        blocks.append((f"varactor, vtune {vtune} V",
+                       f"{model.varactor.capacitance(vtune, 1.6)[0, 0] * 1e15:.2f} fF"))
+    lines += [f"  {name:24s} {value}" for name, value in blocks]
+    lines += ["", "Operating point at 2.44 GHz"]
+    lines += [f"  {name:24s} {value:.6g}" for name, value in point.items()]
+    lines += ["", "Model against transistors",
+              "  band  vtune  f model   f run     error   amp model  amp run  idd"]
+    lines += [f"  {row['band']:4d}  {row['vtune_v']:5.2f}  {row['f_model_ghz']:.5f}  "
+              f"{row['f_transistor_ghz']:.5f}  {row['error_pct']:+.3f}%  {row['amp_model_vpk']:.3f} V"
+              f"    {row['amp_transistor_vpk']:.3f} V  {row['idd_ma']:.3f} mA" for row in rows]
+    lines += ["", "Phase noise at 1 MHz, model estimate from .noise runs weighted by the ISF"]
+    lines += [f"  {name:24s} {value:.6g}" for name, value in terms.items()]
+    lines += ["", "Time (wall, ngspice CPU)"]
+    lines += [f"  {name:24s} {wall:7.1f} s  {cpu:7.1f} s" for name, wall, cpu in clock.steps]
+    with open(os.path.join(corner.folder, "model_report.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main(argv):
+    clock = Clock()
+    try:
+        corner = spice.Corner()
+        plan = Plan()
+        # --reuse measures the run folder's files again without simulating
+        if "--reuse" not in argv[1:]:
+            spice.run_all(corner, write_decks(corner, plan), JOBS)
+        clock.lap("simulations")
+
+        model = Model.from_blocks(read_blocks(Runs(corner.folder), plan), plan, F_DRIVE)
+        measured = read_oscillations(corner.folder, BANDS, len(VTUNE_POINTS))
+        rows = compare(model, measured)
+        point = model.operating_point()
+        write_csv(os.path.join(corner.folder, "model_points.csv"), rows)
+        write_csv(os.path.join(corner.folder, "model_curves.csv"), curves(model))
+        figures = dict(agreement_figures(rows) + operating_figures(point))
+        clock.lap("model")
+
+        terms = noise.estimate(corner, point)
+        figures.update(terms)
+        clock.lap("phase noise")
+        report(corner, model, point, rows, terms, clock)
+    except (spice.RunError, MeasureError, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"model: {name} is not a finite number", file=sys.stderr)
+            sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,93 @@
+"""ngspice runs for the model bench, through the decks that signoff prepares for each corner."""
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TEMPLATES = os.path.join(ROOT, "bench", "model")
+MACRO = os.path.join(ROOT, "netlist", "gotailless_vco.sp")
+DIVIDER = os.path.join(ROOT, "bench", "cml_div2.sp")
+
+# ngspice exits 0 after some failures, so its log is read as well
+FAILURES = re.compile(r"^(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted"
+                      r"|.*no such vector|.*doanalyses: )", re.IGNORECASE | re.MULTILINE)
+
+
+class RunError(Exception):
+    pass
+
+
+class Corner:
+    """The corner that signoff runs the command at, from its SIGNOFF_* variables."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                     "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(name)]
+        if missing:
+            raise RunError(f"{', '.join(missing)} not set (run it through signoff)")
+        self.folder = environ["SIGNOFF_DIR"]
+        self.header = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.name = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise RunError(f"{path}: missing")
+
+
+def deck(corner, name, title, values=None, macro=False):
+    """Write bench/model/NAME.sp into the run folder with the corner's header and cells.
+
+    @KEY@ in the template takes values[KEY]; a key left over is an error.
+    """
+    with open(os.path.join(TEMPLATES, f"{name}.sp")) as handle:
+        lines = handle.read().splitlines()
+    body = "\n".join(lines[1:])
+    for key, value in (values or {}).items():
+        body = body.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@([A-Za-z_]+)@", body)))
+    if left:
+        raise RunError(f"{name}.sp: no value for {', '.join(left)}")
+    includes = [corner.header, corner.netlist]
+    if macro:
+        includes += [MACRO, DIVIDER]
+    text = "\n".join([title] + [f".include {path}" for path in includes] + [body, ""])
+    path = os.path.join(corner.folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def run(corner, name):
+    """Run NAME.sp in the run folder, one thread, and raise RunError on any failure."""
+    log = os.path.join(corner.folder, f"{name}.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder,
+                                stdout=handle, stderr=subprocess.STDOUT).returncode
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    failure = FAILURES.search(text)
+    if status != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {status}"
+        raise RunError(f"{name}.sp: {reason} (see {log})")
+    return log
+
+
+def run_all(corner, names, jobs):
+    """Run several decks, at most jobs at once; every failure is reported."""
+    errors = []
+
+    def one(name):
+        try:
+            run(corner, name)
+        except RunError as error:
+            errors.append(str(error))
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        list(pool.map(one, names))
+    if errors:
+        raise RunError("; ".join(sorted(errors)))

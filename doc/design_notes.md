@@ -279,3 +279,16 @@ In ngspice a `*` after a device line is read as more parameters, so a MIM writte
 ### Bank on/off ratio below 4 after extraction
 
 The drawn bank gives an on/off ratio of 2.82 at tt (bank_ac, extracted), against 5.26 on the schematic. Wiring adds about 75 fF to the off bank and only 39 fF to the on bank. In the off state, a and b of each unit carry 7.3 fF between them and about 5.4 fF each to vss, in series with the two MIMs, which raises the off unit from 10 fF to about 16 fF. A further 16 fF between tankp and tankn adds to both states. The first drawing had full-height met2 bands over the switch fingers and 9.2 fF from a to b. Thin met2 strips on the edges of the diffusion took that to 7.3 fF, and narrow risers under the far bus took the tank to tank wiring from 23.7 to 16.0 fF. The rest lies mainly between the switch's interleaved finger columns and between neighbouring top plates and buses. It is still open. The schematic has 1.3 of margin above the row, and that is not enough for the switch wiring.
+
+A third try looked for a switch and MIM size that holds both bank rows with this wiring (`python3 bench/char/char.py bank`, tt). The deck is the unit with its switch width and MIM side as parameters, the extracted terminal wiring lumped on each unit (a to b scaled with the switch width) and the bank's extracted tank wiring added. At the drawn size (40 um, 7.15 um) it gives a ratio of 2.74 and an on Q of 72, against 2.82 and 66 from the extraction, so the lumped wiring stands in well.
+
+| Switch | MIM side | On Q | Unit step | Ratio |
+|---|---|---|---|---|
+| 20 um | 7.15 um | 35.9 | 42.7 fF | 3.64 |
+| 24 um | 8 um | 33.9 | 54.1 fF | 4.03 |
+| 30 um | 7.15 um | 54.1 | 39.9 fF | 3.10 |
+| 40 um | 7.15 um | 72.2 | 37.4 fF | 2.74 |
+| 40 um | 9 um | 44.4 | 65.9 fF | 3.82 |
+| 60 um | 9 um | 66.4 | 60.6 fF | 3.11 |
+
+None of the 24 sizes (switch 20 to 60 um, MIM 6.5 to 9 um) reaches a ratio of 4 with an on Q of 50, and a ratio of 4 comes only with a MIM that makes the step 54 fF or more, which the frequency plan cannot take. The bank's fixed tank wiring (16 fF across and 46.5 fF a side, about 39 fF differential) sits in both states, so at the plan's 43 fF step the off unit would have to stay under about 8.7 fF with its wiring. The schematic off unit alone is 10 fF. The row stays open with its best drawn figure (2.64 at ff_hot).
