@@ -46,7 +46,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - The pushing null multiplies gate noise by 1/k
      - Null dropped, gm_n/gm_p of 0.4 to 0.6
-     - pushing met at every corner (built); the model's K_bias and noise terms are not built
+     - pushing met at every corner (built); the model bench prints K_bias and the gate-bias and varactor-gate phase-noise terms at each corner (built), K_bias 10.8 to 24.1 MHz/V and the gate-bias term -134.9 dBc/Hz at worst (ss_cold)
    * - DR8
      - serious
      - Varactor capacitance turns back up inside 0.2 to 1.5 V
@@ -71,17 +71,17 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - Common mode and amplitude at ss_cold far under the plan
      - Strong pfet pair, amplitude budgeted at 1.2 V at ss_cold
-     - tune prints the tank amplitude of every band (built), 1.373 V in band 7 at ss_cold; the model's amplitude is not built
+     - tune prints the tank amplitude of every band (built), 1.373 V in band 7 at ss_cold; the model's describing-function amplitude is compared with the 24 oscillator runs at each corner (built), within 0.84 %
    * - DR13
      - moderate
      - Switch target gave a branch Q under 50
      - On unit of 50 fF needs under 26 ohm
-     - bank_ac on the extracted bank in signoff/tank.toml (built), on Q 61.7 at worst (ss_cold); the model's block run is not built
+     - bank_ac on the extracted bank in signoff/tank.toml (built), on Q 61.7 at worst (ss_cold); the model bench's bank drive runs give the unit on and off and their loss at each corner (built), an on unit of 53.3 fF and 12.6 uS at tt, a Q of 64.7 (schematic bank)
    * - DR14
      - moderate
      - The CPU budget left out the model and the faults
      - Kick-started short transients, timed benches
-     - the CI log gives the time of each signoff run (built); the model and its fault are not built
+     - the CI log gives the time of each signoff run and the model bench its own time a step (built); CI of 62251c4 took 23.7 minutes, with the model bench at about 530 s of ngspice CPU a corner and the two faults at 216 s
    * - R2.1
      - serious
      - The plan states that frequency falls with vtune, and it rises

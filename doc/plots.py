@@ -33,8 +33,8 @@ COVERAGE_GHZ = (2.36, 2.52)
 STRESS_LIMIT_V = 1.95
 
 # model bench files, read by column name
-CURVE_COLUMNS = ("band", "vtune", "f_model")
-POINT_COLUMNS = ("band", "vtune", "idd_ma")
+CURVE_COLUMNS = ("band", "vtune_v", "f_model_ghz")
+POINT_COLUMNS = ("band", "vtune_v", "idd_ma")
 
 
 class PlotError(Exception):
@@ -192,9 +192,9 @@ def tuning_plot(runs, folder, with_model):
                 mine = np.round(curves["band"]) == band
                 if np.count_nonzero(mine) < 2:
                     raise PlotError(f"{label}: fewer than two points in band {band}")
-                order = np.argsort(curves["vtune"][mine])
-                axis.plot(curves["vtune"][mine][order],
-                          gigahertz(curves["f_model"][mine][order], label),
+                order = np.argsort(curves["vtune_v"][mine])
+                axis.plot(curves["vtune_v"][mine][order],
+                          gigahertz(curves["f_model_ghz"][mine][order], label),
                           "--", color=colour, lw=0.8)
             axis.text(1.53, f[band, -1], str(band), fontsize=7, va="center")
 
@@ -309,8 +309,11 @@ def supply_plot(runs, folder):
 
     for k, corner in enumerate(CORNERS):
         points = runs.table("model", corner, "model_points.csv", POINT_COLUMNS)
-        axis.plot(points["band"] + 0.1 * (k - 1), points["idd_ma"], "o",
-                  color=CORNER_COLOURS[corner], ms=4, label=f"model bench, {corner}")
+        mid = np.isclose(points["vtune_v"], 0.85)
+        if not np.any(mid):
+            raise PlotError(f"model/{corner}/model_points.csv: no point at vtune 0.85 V")
+        axis.plot(points["band"][mid] + 0.1 * (k - 1), points["idd_ma"][mid], "o",
+                  color=CORNER_COLOURS[corner], ms=4, label=f"oscillator runs, {corner}")
 
     low, top = runs.figures("idd", "tt", ["idd_low_band_ma", "idd_top_band_ma"])
     axis.plot([7, 0], [low, top], "k*", ms=9, label="idd bench, tt")

@@ -26,7 +26,7 @@ gotailless-vco is a 2.4 GHz LC VCO hard macro on SKY130 (sky130A) for the fracti
 
 ## Bias code of each band
 
-The codes are fixed at design, with no per-part trim. Each is the lowest code that starts within 100 ns at ss_cold while the next lower code still starts (doc/design_notes.md has the sweep).
+The codes are fixed at design, with no per-part trim. Each is the lowest code that starts within 100 ns at ss_cold while the next lower code still starts (the design notes, Bias code of each band, have the sweep).
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The codes are fixed at design, with no per-part trim. Each is the lowest code th
 
 ## Results
 
-The figures below are from one CI run of `signoff run signoff/vco.toml` (benches under `bench/`, measured by `measure/`). The core and the varactor pair are simulated from their extracted layout (C only). The bank is drawn and checked on its own extraction in `signoff/tank.toml`, but in the macro benches it runs as a schematic with its extracted tank wiring as a fixed load, and the DAC, vvar reference, buffer and inductor are schematics. signoff therefore reports these rows "on the schematic". The worst of the three corners is given with the corner where it falls.
+The figures below are from one CI run of `signoff run signoff/vco.toml` on commit 62251c4 (benches under `bench/`, measured by `measure/`, the model under `model/`). The core and the varactor pair are simulated from their extracted layout (C only). The bank is drawn and checked on its own extraction in `signoff/tank.toml`, but in the macro benches it runs as a schematic with its extracted tank wiring as a fixed load, and the DAC, vvar reference, buffer and inductor are schematics. signoff therefore reports these rows "on the schematic". The worst of the three corners is given with the corner where it falls.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -54,8 +54,11 @@ The figures below are from one CI run of `signoff run signoff/vco.toml` (benches
 | Peak device voltage, kicked (tune) | at most 1.95 V | 1.815 V | 1.723 V | 1.912 V |
 | Peak device voltage during start-up (startup) | at most 1.95 V | 1.813 V | 1.723 V | 1.914 V |
 | Peak device voltage, band 0, vtune at 0 V and at vdd (stress) | at most 1.95 V | 1.883 V | 1.789 V | 1.967 V, missed |
+| Phase noise at 1 MHz from 2.44 GHz, model estimate (model) | at most -108 dBc/Hz | -119.6 dBc/Hz | -121.1 dBc/Hz | -119.7 dBc/Hz |
+| Phase noise, model estimate (model, stretch) | at most -114 dBc/Hz | -119.6 dBc/Hz | -121.1 dBc/Hz | -119.7 dBc/Hz |
+| Model against transistors, frequency, 24 points (model) | at most 1% | 0.050% | 0.104% | 0.040% |
 
-The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 26.86 MHz and the least output swing 1771 mVpp. The two missed rows are the project's own and stand in `signoff/pending` with their attempts (doc/design_notes.md, the two open design failures). Phase noise and the model's agreement with the transistors are not built yet.
+The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 26.86 MHz and the least output swing 1771 mVpp. The two missed rows are the project's own and stand in `signoff/pending` with their attempts (the design notes, the two open design failures). The phase noise is the model's estimate, labelled as one. The model (`model/`, the `model` bench) builds the tank from drive runs of each block at the corner, solves for frequency and amplitude by harmonic balance of the fundamental and third harmonic, and is held to 24 oscillator runs of the macro at each corner. Its phase noise weights quasi-static .noise runs at 16 phases of the cycle by the impulse sensitivity function from charge-injection runs, and adds the low-frequency noise on the varactor and core gates through the Kvco and K_bias it measures. The terms at each corner are in the datasheet, Phase noise.
 
 The drawn blocks alone, on their extraction (`signoff run signoff/tank.toml`, zero DRC errors in the KLayout deck and Magic, LVS match):
 
@@ -71,16 +74,17 @@ The drawn blocks alone, on their extraction (`signoff run signoff/tank.toml`, ze
 `signoff` is a required tool. It is the project's sign-off command, and it needs ngspice and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. The Python packages are pinned in `requirements.txt`.
 
     make chain      # main job: installs the Python packages, draws the layout, then runs the chain bench at tt and prints the VCO frequency and divider ratio
-    make test       # installs the Python packages and runs the measurement tests
+    make test       # installs the Python packages and runs the measurement and model tests
 
-`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout (`make layout`, which writes build/gds/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), and `make layout-png` redraws the layout pictures in doc/ (all outside CI, minutes each).
+`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout (`make layout`, which writes build/gds/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), `make layout-png` redraws the layout pictures in doc/, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). On this machine CI takes about 24 minutes, 23 of them in `signoff run signoff/vco.toml`.
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a block, and the macro gotailless_vco |
 | bench/ | ngspice benches (chain, tune, startup, idd, pushing, kvco, stress), the pin drive, the code table, the CML divider, bench/block/ for the drawn blocks alone, bench/char/ for characterisation and the crossing corners |
 | measure/ | frequency, amplitude, start-up and stress measurements on the benches' wrdata output |
+| model/ | the Python model (tank, drive-run readers, ISF and phase noise) and the model bench's command, with its decks in bench/model/ |
 | layout/ | the klayout.db script that draws the core, the varactor pair and the bank, and its device primitives |
 | signoff/ | vco.toml (the macro), tank.toml (the drawn blocks alone), the specification's vco.limits.toml, and the pending list |
 | tests/ | tests of the measurements, their cases, and the planted faults |
-| doc/ | design notes, the design review table and the layout pictures |
+| doc/ | datasheet, design notes, the design review table, the datasheet's plots and their script, and the layout pictures |

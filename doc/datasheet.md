@@ -2,7 +2,7 @@
 
 gotailless-vco is a 2.4 GHz LC VCO hard macro on SKY130 (sky130A) for the fractional-N synthesizer of a 2.4 GHz wireless microcontroller. It is a tail-less complementary cross-coupled pair on a 5 nH tank, tuned by AC-coupled pfet accumulation varactors and a 3-bit switched MIM bank. The nfet gates are AC-coupled and biased from a 3-bit DAC, so each capacitor band runs at its own bias code. A pseudo-differential buffer drives the clock input of a CML divide-by-2. The design history and the reasons for the sizes are in the design notes.
 
-Unless a figure says otherwise, it comes from the CI run of commit d738fa2 (`signoff run signoff/vco.toml`, benches under `bench/`, measured by `measure/`). In that run the core and the varactor pair are simulated from their extracted layout (C only). The bank runs as a schematic that carries its extracted tank wiring as a fixed load, and the bias DAC, vvar reference, buffer and inductor are schematics. signoff therefore reports these figures "on the schematic". No figure here comes from the model yet.
+Unless a figure says otherwise, it comes from the CI run of commit 62251c4 (`signoff run signoff/vco.toml`, benches under `bench/`, measured by `measure/`, the model under `model/`). The bench figures are the same as those of the earlier CI run of d738fa2, whose netlists are the same. In that run the core and the varactor pair are simulated from their extracted layout (C only). The bank runs as a schematic that carries its extracted tank wiring as a fixed load, and the bias DAC, vvar reference, buffer and inductor are schematics. signoff therefore reports these figures "on the schematic". The phase noise and the tuning curves drawn dashed come from the model, which is built from drive runs of the same blocks at each corner.
 
 | Corner | Process | vdd | Temperature | Resistors and MIMs |
 |---|---|---|---|---|
@@ -53,14 +53,14 @@ The worst of the three corners is given with the corner where it falls. The limi
 | Peak device voltage | every band and vtune point | at most 1.95 V | 1.912 V | ff_hot |
 | Peak device voltage during start-up | every band | at most 1.95 V | 1.914 V | ff_hot |
 | Peak device voltage | band 0, vtune at 0 V and at vdd | at most 1.95 V | 1.967 V, missed | ff_hot |
-| Phase noise at 1 MHz from 2.44 GHz, model estimate | worst corner | at most -108 dBc/Hz (stretch -114) | (pending the model run) | |
-| Model against transistors, frequency | every band at 0.2, 0.85 and 1.5 V | at most 1 % | (pending the model run) | |
+| Phase noise at 1 MHz from 2.44 GHz, model estimate | worst corner | at most -108 dBc/Hz (stretch -114) | -119.6 dBc/Hz | tt |
+| Model against transistors, frequency | every band at 0.2, 0.85 and 1.5 V | at most 1 % | 0.104 % (band 5, 0.85 V) | ss_cold |
 
 ## Tuning
 
 ![Frequency against vtune](tuning.png)
 
-The tune bench runs every band at vtune 0.2, 0.85 and 1.5 V, each point for 40 ns from the operating point after a 2 mA, 200 ps kick into the tank, and takes the frequency from the last 20 cycles of the differential tank. The kvco bench sweeps bands 0 and 7 in seven points over the same range. The grey strip is the 2.36 to 2.52 GHz window that the specification asks to cover. Once the model run exists, `make datasheet-png` draws its curves dashed over the points.
+The tune bench runs every band at vtune 0.2, 0.85 and 1.5 V, each point for 40 ns from the operating point after a 2 mA, 200 ps kick into the tank, and takes the frequency from the last 20 cycles of the differential tank. The kvco bench sweeps bands 0 and 7 in seven points over the same range. The grey strip is the 2.36 to 2.52 GHz window that the specification asks to cover. The dashed lines are the model's curves from the model bench of the same CI run, built from drive runs of the blocks at each corner. At the 24 points of each corner the model is within 0.050 % of the transistors at tt, 0.104 % at ss_cold and 0.040 % at ff_hot (model_agreement, at most 1 %), and its tank amplitude within 0.84 %.
 
 | Band | tt 0.2 V | tt 0.85 V | tt 1.5 V | ss_cold 0.2 V | ss_cold 0.85 V | ss_cold 1.5 V | ff_hot 0.2 V | ff_hot 0.85 V | ff_hot 1.5 V |
 |---|---|---|---|---|---|---|---|---|---|
@@ -116,7 +116,17 @@ The idd bench takes the time-weighted mean of the supply current over the second
 | Band 0, code 3 | 3.32 mA |
 | en low | 5.2 nA |
 
-Only bands 7 and 0 at tt have a measured current so far. The current of the other bands and at the other corners comes from the model bench's transistor runs, and is pending the model run (plotted by `make datasheet-png` as supply_current.png once that run exists).
+The model bench's oscillator runs (the same macro, kicked from the operating point, 30 ns) give the current of every band at vtune 0.85 V and at each corner. They agree with the idd bench within 0.01 mA at tt.
+
+![Supply current per band](supply_current.png)
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.32 | 3.37 | 3.42 | 3.46 | 3.51 | 3.65 | 3.69 | 3.73 |
+| ss_cold | 2.74 | 2.78 | 2.81 | 2.84 | 2.87 | 2.98 | 3.00 | 3.02 |
+| ff_hot | 4.04 | 4.09 | 4.14 | 4.19 | 4.24 | 4.42 | 4.46 | 4.51 |
+
+Currents are in mA. The step between bands 4 and 5 is the change from code 3 to code 4.
 
 ## Supply pushing
 
@@ -134,17 +144,30 @@ Part of it comes through the varactor, because vvar is a fixed fraction (0.687) 
 
 The phase noise is a model estimate, labelled as one. ngspice has no periodic noise analysis and its devices are silent in transient, so the model weights each noise source by the impulse sensitivity function (ISF) that transient charge-injection runs give, together with the tank loss. The terms below are at 1 MHz offset from 2.44 GHz. The low-frequency terms convert through the varactor and through the bias sensitivity that the model measures at each corner. The tank and device term is compared with a Leeson calculation worked by hand from the same tank Q and amplitude, and the two must agree within 3 dB.
 
+The model takes the band and vtune that give 2.44 GHz at each corner (the band whose vtune sits nearest the middle of the range), and runs the macro there.
+
+| Operating point | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Band, code, vtune | 3, 3, 1.018 V | 1, 3, 0.688 V | 5, 4, 1.092 V |
+| Tank amplitude, differential peak | 1.695 V | 1.517 V | 1.842 V |
+| Tank Q (everything but the core) | 9.28 | 9.40 | 9.18 |
+| Kvco | 101.3 MHz/V | 89.5 MHz/V | 79.6 MHz/V |
+| K_bias (per volt on vbn) | 17.5 MHz/V | 24.1 MHz/V | 10.8 MHz/V |
+| Noise factor (all white noise over the tank loss's own) | 5.60 | 4.83 | 7.78 |
+| ISF rms, and its DC term, against an ideal tank | 0.716, 0.0004 | 0.714, 0.0017 | 0.719, 0.0004 |
+
 | Term | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Tank and devices | tank loss and core device noise, weighted by the ISF | (pending the model run) | (pending the model run) | (pending the model run) |
-| Flicker | core device flicker noise | (pending the model run) | (pending the model run) | (pending the model run) |
-| R_v | the two varactor gate resistors, each on its own half of the varactor | (pending the model run) | (pending the model run) | (pending the model run) |
-| vvar | the varactor gate reference, on both halves | (pending the model run) | (pending the model run) | (pending the model run) |
-| NMOS gate bias | R_b and the DAC, through the measured bias sensitivity (K_bias) | (pending the model run) | (pending the model run) | (pending the model run) |
-| Sum | all of the above | (pending the model run) | (pending the model run) | (pending the model run) |
-| Leeson by hand | same tank Q and amplitude | (pending the model run) | (pending the model run) | (pending the model run) |
+| Tank and devices | tank loss and core device noise, weighted by the ISF | -124.0 | -125.2 | -121.9 |
+| Flicker | core device flicker noise through the ISF's DC term | -131.6 | -135.1 | -137.0 |
+| Varactor gates | every source on the two varactor gates | -122.1 | -123.8 | -123.9 |
+| of which R_v | the two gate resistors, each on its own half | -123.8 | -125.7 | -125.5 |
+| of which vvar | the gate reference, on both halves | -127.4 | -129.2 | -129.2 |
+| NMOS gate bias | R_b and the DAC, through K_bias | -136.9 | -134.9 | -140.7 |
+| Sum | tank and devices, flicker, varactor gates and gate bias | -119.6 | -121.1 | -119.7 |
+| Leeson | same tank Q and amplitude, with the measured noise factor | -124.0 | -124.8 | -122.5 |
 
-All values are in dBc/Hz. The specification asks for at most -108 dBc/Hz at the worst corner, and -114 dBc/Hz as a stretch.
+All values are in dBc/Hz, from the model bench at each corner in the same CI run. The specification asks for at most -108 dBc/Hz at the worst corner, and -114 dBc/Hz as a stretch, and the worst corner is tt at -119.6 dBc/Hz. The tank and device term agrees with Leeson within 0.6 dB at every corner. The plan's Leeson figure of -126.2 dBc/Hz at tt assumed a noise factor of 3, while the core's own noise at its operating point gives 4.8 to 7.8. The varactor gates give the largest single term, mostly from the two R_v, so a smaller R_v is the first lever if the noise must come down. The flicker term stays low because the waveform is symmetric (the ISF's DC term is under 0.002 of an ideal tank's peak).
 
 ## Device stress
 
@@ -198,8 +221,6 @@ The specification's rows hold at all five. The peak device voltage misses are th
 
 | Item | State |
 |---|---|
-| Phase-noise terms and the model's agreement with the transistors | pending the model run |
-| Supply current of bands 1 to 6, and at ss_cold and ff_hot | pending the model run |
 | Kvco greatest over least | 9.49 at ss_cold, missed (project row) |
 | Peak device voltage with vtune at 0 V | 1.967 V at ff_hot, missed (project row) |
 | Bank on over off capacitance, extracted | 2.64 at worst, missed (project row) |

@@ -199,6 +199,25 @@ The chain bench at tt, with both the core and the varactor extracted through a c
 
 signoff/vco.toml gives the core and the varactor pair their layout, so every macro bench simulates them from their C-only extraction. The bank stays a schematic there. The tune, startup and stress benches probe its switch terminals as v(xvco.xbank.xu0.a), and with the bank extracted that net is named xvco.xbank.xu0_a and signoff sim leaves the probe as written, so those benches stop. Until that is resolved the macro carries the bank's extracted tank wiring as a fixed load (47 fF from each tank node to ground and 16 fF between them, from signoff/tank.toml), and the drawn bank is judged alone in signoff/tank.toml. The load leaves out the extra wiring on the switch terminals, which lowers the bank step from 43.1 to 38.0 fF at tt (bank_ac). With these loads the centring MIM was re-sized (see the design failures below), and the rows of the README's results table come from that configuration.
 
+## Model
+
+The model bench (`model` in signoff/vco.toml, command `python3 model/bench.py`) builds the tank at each corner from drive runs of the blocks through the cells that signoff gives it, so the core and varactor are their extraction. Each drive run holds the block's tank ports in antiphase at 2.44 GHz about a common mode, and the fundamental of the differential current over the last 8 settled cycles gives Y_d = G + jwC. The drive runs are the core at codes 3 and 4 at five amplitudes (1.2 to 2.0 V differential peak), its common mode floating on a 2 pF bench capacitor so that the core sets it as in the oscillator; the varactor pair with vco_vref at seven vtune points and four amplitudes; the bank with all units off and all on, which gives the unit on and off (the bank is taken as 1, 2 and 4 units); the buffer; and the inductor and the macro's own tank loads (centring MIMs, wire loads, read from netlist/gotailless_vco.sp) by .ac from 1.8 to 9.6 GHz.
+
+The frequency is where Im Y_d is zero, which is f = 1/(2 pi sqrt(L C)) with C the sum of the blocks' capacitance, and the amplitude is where the core's negative G(A) meets the tank loss. We balance the third harmonic as well. The core runs are repeated with a 4% third harmonic at 0 and 90 degrees, which gives its third-harmonic current and how a third-harmonic voltage moves its fundamental current. The model sets the tank's 3f voltage from these and the tank's admittance at 3f, and then solves the fundamental. At each corner it is compared with 24 oscillator runs of the macro (bench/tune.sp's deck stopped at 30 ns, frequency from the last 20 cycles). In the CI run of 62251c4 the worst error is 0.050% at tt, 0.104% at ss_cold (band 5, vtune 0.85 V) and 0.040% at ff_hot, and the amplitude is within 0.84%.
+
+The phase noise is an estimate. Charge-injection runs at the 2.44 GHz point (the band whose vtune lies nearest mid-range) put 16 small differential charge steps into the oscillator, 6.6 cycles apart so that their phases fill the cycle,, each giving a phase step read from the zero crossings before and after it, and a twin run with no charge takes out the steps that the settling frequency leaves. A Fourier fit to third order gives the ISF h(x). Quasi-static .noise runs at 16 phases of the cycle hold the tank nodes at their voltages from the run and the gate nodes through 1 H, and read the differential noise current into the tank at 2.44 GHz (white) and at 1 MHz (flicker, each finger as its own source). The white term is the cycle mean of h^2 S_d over 2 (2 pi fm)^2. A .noise run at the operating point gives the noise on the varactor and core gates at 1 MHz, which converts through Kvco and K_bias (K_bias from runs of the core with vbn 20 mV each side of its value).
+
+| Term at 1 MHz (dBc/Hz) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Tank and devices | -124.0 | -125.2 | -121.9 |
+| Flicker | -131.6 | -135.1 | -137.0 |
+| Varactor gates (R_v -123.8, -125.7, -125.5; vvar -127.4, -129.2, -129.2) | -122.1 | -123.8 | -123.9 |
+| NMOS gate bias | -136.9 | -134.9 | -140.7 |
+| Sum | -119.6 | -121.1 | -119.7 |
+| Leeson, same Q and amplitude, measured noise factor | -124.0 | -124.8 | -122.5 |
+
+The model bench takes about 420 s of ngspice CPU and 250 s of wall time a corner for the drive and oscillator runs (three at once) in CI, and about 105 s and 63 s for the phase-noise runs. The fault bank_unit_weight (the fourth unit left on band1) moves the model's agreement to 2.52 to 2.96% at the three corners, because the model keeps the bank's binary weighting.
+
 ## Design failures
 
 ### Varactor capacitance turned back up at high vtune
@@ -275,6 +294,14 @@ With the hold pair the size of the sense pair the divider gave a ratio of 1.77 a
 ### A star after a device line is not a comment
 
 In ngspice a `*` after a device line is read as more parameters, so a MIM written with a trailing comment simulated as 20 pF. Inline reasons use `$`.
+
+### Model frequency high without the third harmonic
+
+With the core driven by a plain sine, the model ran 0.2 to 0.78% above the oscillator runs, worst at ff_hot in band 0. Driving the whole macro with the oscillator's own first, third and fifth harmonics gave Y_d = 0 at the measured frequency, so the blocks added up and the drive waveform was what differed. The tank's third harmonic adds about 8.6 fF of effective core capacitance there. The core runs now carry a third harmonic at two phases and the model balances it, which took the worst error to 0.104%.
+
+### ISF steps from the settling frequency
+
+At ss_cold the oscillator period still drifts by about 0.5 ps over the 46 ns of the injection run, as the varactor gates settle, and the fitted steps read a false step of about 4% of the real ones. Each injection run now has a twin with no charge whose steps are subtracted, and the run fails if the twin's steps exceed 10% of the real ones. The ISF's DC term at ss_cold went from -0.024 to +0.002 of its peak.
 
 ### Bank on/off ratio below 4 after extraction
 
