@@ -3,7 +3,7 @@ import os
 
 import numpy as np
 
-from waveform import MeasureError, about, main, read_wrdata, time_mean
+from waveform import MeasureError, about, harmonics, main, read_wrdata, time_mean
 
 F_TANK = 2.44e9
 CYCLES = 20
@@ -13,9 +13,8 @@ GATE_DRIFT_V = 0.005
 
 def fundamental(t, v, f=F_TANK):
     """Sine and cosine amplitudes of v at f, least squares with a DC term."""
-    w = 2 * np.pi * f
-    basis = np.column_stack((np.sin(w * t), np.cos(w * t), np.ones_like(t)))
-    return np.linalg.lstsq(basis, v, rcond=None)[0][:2]
+    phasor = harmonics(t, v, f, (1,))[0]
+    return -phasor.imag, phasor.real
 
 
 def capacitance(t, v, i, f=F_TANK):

@@ -149,6 +149,16 @@ def frequency(edges, count):
     return count / (edges[-1] - edges[-count - 1])
 
 
+def harmonics(t, v, f, orders):
+    """Complex amplitudes V of v at each order of f, v = Re(V exp(j n w t)), fitted together
+    with a DC term."""
+    w = 2 * np.pi * f * np.asarray(t)[:, None] * np.asarray(orders)[None, :]
+    basis = np.hstack((np.cos(w), np.sin(w), np.ones((len(t), 1))))
+    fit = np.linalg.lstsq(basis, v, rcond=None)[0]
+    count = len(orders)
+    return fit[:count] - 1j * fit[count:2 * count]
+
+
 def time_mean(t, v, start=None, stop=None):
     """Time-weighted (trapezoidal) mean of v between start and stop."""
     start = t[0] if start is None else start

@@ -2,9 +2,7 @@
 import csv
 import os
 import re
-import resource
 import sys
-import time
 
 import numpy as np
 
@@ -109,31 +107,10 @@ def write_decks(corner, plan):
     names = []
     for bands in OSCILLATION_GROUPS:
         name = "osc_" + "".join(str(band) for band in bands)
-        path = spice.deck(corner, "osc", f"{name}: oscillator, bands {bands}",
-                          {"BODY": oscillation_body(bands)}, macro=True)
-        os.replace(path, os.path.join(corner.folder, f"{name}.sp"))
-        names.append(name)
+        names.append(spice.deck(corner, "osc", f"{name}: oscillator, bands {bands}",
+                                {"BODY": oscillation_body(bands)}, macro=True, run=name))
     # longest first, so the workers finish together
     return names + ["core", "var", "tank"]
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-class Clock:
-    """Wall and ngspice CPU time of each step."""
-
-    def __init__(self):
-        self.steps = []
-        self.wall = time.time()
-        self.cpu = cpu_seconds()
-
-    def lap(self, name):
-        wall, cpu = time.time(), cpu_seconds()
-        self.steps.append((name, wall - self.wall, cpu - self.cpu))
-        self.wall, self.cpu = wall, cpu
 
 
 # comparison with the oscillator runs
@@ -247,7 +224,7 @@ def report(corner, model, point, rows, terms, clock):
 
 
 def main(argv):
-    clock = Clock()
+    clock = spice.Clock()
     try:
         corner = spice.Corner()
         plan = Plan()

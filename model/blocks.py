@@ -8,22 +8,12 @@ import numpy as np
 from model.spice import ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "measure"))
-from waveform import MeasureError, about, read_wrdata  # noqa: E402
+from waveform import MeasureError, about, harmonics, read_wrdata  # noqa: E402
 
 F_DRIVE = 2.44e9
 CYCLES = 8
 ORDERS = (1, 3)
 SETTLE_TOLERANCE = 0.005
-
-
-def harmonics(t, v, f, orders):
-    """Complex amplitudes V of v at each order of f, v = Re(V exp(j n w t)), fitted together
-    with a DC term."""
-    w = 2 * np.pi * f * np.asarray(t)[:, None] * np.asarray(orders)[None, :]
-    basis = np.hstack((np.cos(w), np.sin(w), np.ones((len(t), 1))))
-    fit = np.linalg.lstsq(basis, v, rcond=None)[0]
-    count = len(orders)
-    return fit[:count] - 1j * fit[count:2 * count]
 
 
 def drive_run(path, current, f=F_DRIVE, cycles=CYCLES, orders=ORDERS):

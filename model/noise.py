@@ -8,7 +8,6 @@ noise that reaches the varactor and core gates through Kvco and K_bias.
 import math
 import os
 import sys
-import time
 
 import numpy as np
 
@@ -149,11 +148,7 @@ def _deck_as(corner, template, name, values, macro=True):
     """Write bench/model/TEMPLATE.sp into the run folder as NAME.sp."""
     title = (f"{name}: phase-noise estimate at band {values['BAND']}, vtune {values['VTUNE']} V, "
              f"code {values['CODE']}")
-    path = spice.deck(corner, template, title, values, macro=macro)
-    target = os.path.join(corner.folder, f"{name}.sp")
-    if path != target:
-        os.replace(path, target)
-    return name
+    return spice.deck(corner, template, title, values, macro=macro, run=name)
 
 
 def _check_operating_point(corner, names):
@@ -173,20 +168,14 @@ def _vector_text(values):
     return " ".join(f"{value:.6f}" for value in values)
 
 
-def _clock():
-    times = os.times()
-    return time.monotonic(), times.children_user + times.children_system
-
-
-def _elapsed(label, start):
-    wall, cpu = _clock()
-    print(f"noise: {label}: {wall - start[0]:.1f} s wall, {cpu - start[1]:.1f} s CPU",
-          file=sys.stderr)
+def _elapsed(label, clock):
+    wall, cpu = clock.total()
+    print(f"noise: {label}: {wall:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr)
 
 
 def simulate(corner, point, phases=PHASES, jobs=JOBS):
     """Write and run every deck of the estimate in the run folder."""
-    start = _clock()
+    start = spice.Clock()
     f0 = point["f_hz"]
     times = isf.centres(f0)
     charge = isf.charge_for(point["c_diff_f"], point["amp_vpk"])
@@ -281,8 +270,6 @@ def analyse(corner, point, phases=PHASES, jobs=JOBS):
         "isf_c1": h.harmonic(1) * q_max,
         "isf_c3": h.harmonic(3) * q_max,
         "isf_resolution": resolution,
-        "kvco_mhz_per_v": kvco / 1e6,
-        "k_bias_mhz_per_v": k_bias / 1e6,
         "gate_noise_var_nv": math.sqrt(_total(var)) * 1e9,
         "gate_noise_core_nv": math.sqrt(_total(core)) * 1e9,
     })
@@ -293,7 +280,7 @@ def estimate(corner, point, phases=PHASES, jobs=JOBS):
     """Phase-noise figures in dBc/Hz at 1 MHz for one operating point, as an estimate from
     .noise runs. point holds band, vtune, code, f_hz, amp_vpk (differential peak), c_diff_f,
     g_tank_s, q_tank, kvco_hz_per_v and k_bias_hz_per_v."""
-    start = _clock()
+    start = spice.Clock()
     simulate(corner, point, phases, jobs)
     figures = analyse(corner, point, phases, jobs)
     _elapsed("estimate", start)

@@ -3,7 +3,8 @@ import os
 
 import numpy as np
 
-from model.blocks import MeasureError, about, read_wrdata  # noqa: F401
+# model.blocks puts measure/ on the path
+from model.blocks import about, read_wrdata
 from waveform import settled_oscillation, time_mean
 
 

@@ -1,7 +1,9 @@
 """ngspice runs for the model bench, through the decks that signoff prepares for each corner."""
 import os
 import re
+import resource
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -16,6 +18,28 @@ FAILURES = re.compile(r"^(error\b|.*\berror:|.*timestep too small|.*simulation\(
 
 class RunError(Exception):
     pass
+
+
+def _now():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.time(), usage.ru_utime + usage.ru_stime
+
+
+class Clock:
+    """Wall and ngspice CPU time of each step, and of all steps since the start."""
+
+    def __init__(self):
+        self.steps = []
+        self.start = self.mark = _now()
+
+    def lap(self, name):
+        now = _now()
+        self.steps.append((name, now[0] - self.mark[0], now[1] - self.mark[1]))
+        self.mark = now
+
+    def total(self):
+        now = _now()
+        return now[0] - self.start[0], now[1] - self.start[1]
 
 
 class Corner:
@@ -39,11 +63,13 @@ class Corner:
                 raise RunError(f"{path}: missing")
 
 
-def deck(corner, name, title, values=None, macro=False):
-    """Write bench/model/NAME.sp into the run folder with the corner's header and cells.
+def deck(corner, name, title, values=None, macro=False, run=None):
+    """Write bench/model/NAME.sp into the run folder as RUN.sp (NAME.sp by default) with the
+    corner's header and cells, and return RUN.
 
     @KEY@ in the template takes values[KEY]; a key left over is an error.
     """
+    run = run or name
     with open(os.path.join(TEMPLATES, f"{name}.sp")) as handle:
         lines = handle.read().splitlines()
     body = "\n".join(lines[1:])
@@ -56,10 +82,9 @@ def deck(corner, name, title, values=None, macro=False):
     if macro:
         includes += [MACRO, DIVIDER]
     text = "\n".join([title] + [f".include {path}" for path in includes] + [body, ""])
-    path = os.path.join(corner.folder, f"{name}.sp")
-    with open(path, "w") as handle:
+    with open(os.path.join(corner.folder, f"{run}.sp"), "w") as handle:
         handle.write(text)
-    return path
+    return run
 
 
 def run(corner, name):
