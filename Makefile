@@ -27,19 +27,22 @@ codes: deps
 	$(PYTHON) bench/char/char.py codes --codes 0,1,2,3,4 --jobs 4
 	$(PYTHON) bench/char/char.py codecheck --corner ss_cold,ff_hot,ff_cold_1v89,ff_hot_1v71 --jobs 4
 
-# the benches of signoff/vco.toml but idd (a tt row) once at each crossing of bench/crossings.toml, outside CI
+# the benches of signoff/vco.toml but idd (a tt row) once at each crossing of bench/crossings.toml,
+# outside CI, the five crossings side by side and each one's benches in turn
 CROSSINGS = ss_hot_1v71 ff_hot_1v71 ff_cold_1v89 ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES = chain startup tune kvco stress pushing
-JOBS ?= 4
 
-crossings: deps
+crossings: deps layout
+	@$(MAKE) --no-print-directory -j $(words $(CROSSINGS)) $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%:
 	@mkdir -p build/crossings; status=0; \
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  log=build/crossings/$$corner-$$bench.log; \
-	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \
-	    --out build/crossings/$$corner/$$bench > $$log 2>&1 || { status=1; echo "$$corner $$bench: failed, see $$log"; }; \
-	  grep -E '^(row|$$bench )' $$log || true; \
-	done; done; exit $$status
+	for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$*-$$bench.log; \
+	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner $* --samples 0 -j 1 \
+	    --out build/crossings/$*/$$bench > $$log 2>&1 || { status=1; echo "$* $$bench: failed, see $$log"; }; \
+	  grep -E "^(row|$$bench )" $$log || true; \
+	done; exit $$status
 
 # drawn cells into build/gds/, which tank.toml checks
 layout: deps

@@ -25,7 +25,7 @@ foreach band 0 7
     alterparam point = $point
     reset
     save xvco.tankp xvco.tankn vtune
-    tran 4p 40n 20n
+    tran 5p 40n 20n
     let vtank = v(xvco.tankp) - v(xvco.tankn)
     wrdata kvco_b{$band}_v{$point}.txt vtank vtune
     destroy all

@@ -21,7 +21,7 @@ set wr_vecnames
 save xvco.tankp xvco.tankn vdd
 
 * supply low
-tran 4p 40n 20n
+tran 5p 40n 20n
 let vtank = v(xvco.tankp) - v(xvco.tankn)
 let vdd = v(vdd)
 wrdata push_lo.txt vtank vdd
@@ -30,7 +30,7 @@ wrdata push_lo.txt vtank vdd
 alterparam dvdd = 50m
 reset
 save xvco.tankp xvco.tankn vdd
-tran 4p 40n 20n
+tran 5p 40n 20n
 let vtank = v(xvco.tankp) - v(xvco.tankn)
 let vdd = v(vdd)
 wrdata push_hi.txt vtank vdd

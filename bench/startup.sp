@@ -30,29 +30,11 @@ Inoise xvco.tankp xvco.tankn dc 0 trrandom(2 {noise_ts} 0 {noise_sigma} 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xvco.tankp xvco.tankn en xvco.xcore.gatep xvco.xcore.gaten xvco.vbn
-+ xvco.xvar.gatep xvco.xvar.gaten vtune
-+ xvco.xbank.xu0.a xvco.xbank.xu0.b band0 xvco.xbank.xu3.a xvco.xbank.xu3.b band2
-+ xvco.xbuf.gatep xvco.xbuf.gaten outp outn
+.include probe_save.sp
+save en
 tran 10p 300n
 linearize
-let vtank = v(xvco.tankp) - v(xvco.tankn)
-let tankp = v(xvco.tankp)
-let tankn = v(xvco.tankn)
-let core_gatep = v(xvco.xcore.gatep)
-let core_gaten = v(xvco.xcore.gaten)
-let vbn = v(xvco.vbn)
-let var_gatep = v(xvco.xvar.gatep)
-let var_gaten = v(xvco.xvar.gaten)
-let bank_a0 = v(xvco.xbank.xu0.a)
-let bank_b0 = v(xvco.xbank.xu0.b)
-let bank_bit0 = v(band0)
-let bank_a3 = v(xvco.xbank.xu3.a)
-let bank_b3 = v(xvco.xbank.xu3.b)
-let bank_bit3 = v(band2)
-let buf_gatep = v(xvco.xbuf.gatep)
-let buf_gaten = v(xvco.xbuf.gaten)
-wrdata startup.txt vtank en tankp tankn core_gatep core_gaten vbn var_gatep var_gaten vtune
-+ bank_a0 bank_b0 bank_bit0 bank_a3 bank_b3 bank_bit3 buf_gatep buf_gaten outp outn
+.include probe_vectors.sp
+wrdata startup.txt vtank en $probes
 .endc
 .end

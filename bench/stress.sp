@@ -24,29 +24,10 @@ set wr_vecnames
 foreach point 0 1
   alterparam point = $point
   reset
-  save xvco.tankp xvco.tankn xvco.xcore.gatep xvco.xcore.gaten vdd
-  + xvco.xvar.gatep xvco.xvar.gaten vtune
-  + xvco.xbank.xu0.a xvco.xbank.xu0.b band0 xvco.xbank.xu3.a xvco.xbank.xu3.b band2
-  + xvco.xbuf.gatep xvco.xbuf.gaten outp outn
-  tran 4p 40n 20n
-  let vtank = v(xvco.tankp) - v(xvco.tankn)
-  let tankp = v(xvco.tankp)
-  let tankn = v(xvco.tankn)
-  let core_gatep = v(xvco.xcore.gatep)
-  let core_gaten = v(xvco.xcore.gaten)
-  let var_gatep = v(xvco.xvar.gatep)
-  let var_gaten = v(xvco.xvar.gaten)
-  let bank_a0 = v(xvco.xbank.xu0.a)
-  let bank_b0 = v(xvco.xbank.xu0.b)
-  let bank_bit0 = v(band0)
-  let bank_a3 = v(xvco.xbank.xu3.a)
-  let bank_b3 = v(xvco.xbank.xu3.b)
-  let bank_bit3 = v(band2)
-  let buf_gatep = v(xvco.xbuf.gatep)
-  let buf_gaten = v(xvco.xbuf.gaten)
-  let vdd = v(vdd)
-  wrdata stress_v{$point}.txt vtank tankp tankn core_gatep core_gaten var_gatep var_gaten vtune
-  + bank_a0 bank_b0 bank_bit0 bank_a3 bank_b3 bank_bit3 buf_gatep buf_gaten outp outn vdd
+  .include probe_save.sp
+  tran 5p 40n 20n
+  .include probe_vectors.sp
+  wrdata stress_v{$point}.txt vtank $probes
   destroy all
 end
 .endc

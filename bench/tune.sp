@@ -24,31 +24,14 @@ foreach band 0 1 2 3 4 5 6 7
     alterparam band = $band
     alterparam point = $point
     reset
-    save xvco.tankp xvco.tankn xvco.xcore.gatep xvco.xcore.gaten xvco.vbn
-    + xvco.xvar.gatep xvco.xvar.gaten vtune
-    + xvco.xbank.xu0.a xvco.xbank.xu0.b band0 xvco.xbank.xu3.a xvco.xbank.xu3.b band2
-    + xvco.xbuf.gatep xvco.xbuf.gaten outp outn
-    tran 4p 40n 20n
-    let vtank = v(xvco.tankp) - v(xvco.tankn)
+    .include probe_save.sp
+    * 30 ns a point with the last 11 ns kept (23 cycles at 2.08 GHz), at a 5 ps step. Against
+    * 40 ns at 4 ps the frequencies moved by 0.016 to 0.028 % and the amplitudes and device
+    * peaks by under 0.02 % (tune at tt, every band and point).
+    tran 5p 30n 19n
+    .include probe_vectors.sp
     let vout = v(outp) - v(outn)
-    let tankp = v(xvco.tankp)
-    let tankn = v(xvco.tankn)
-    let core_gatep = v(xvco.xcore.gatep)
-    let core_gaten = v(xvco.xcore.gaten)
-    let vbn = v(xvco.vbn)
-    let var_gatep = v(xvco.xvar.gatep)
-    let var_gaten = v(xvco.xvar.gaten)
-    let bank_a0 = v(xvco.xbank.xu0.a)
-    let bank_b0 = v(xvco.xbank.xu0.b)
-    let bank_bit0 = v(band0)
-    let bank_a3 = v(xvco.xbank.xu3.a)
-    let bank_b3 = v(xvco.xbank.xu3.b)
-    let bank_bit3 = v(band2)
-    let buf_gatep = v(xvco.xbuf.gatep)
-    let buf_gaten = v(xvco.xbuf.gaten)
-    wrdata tune_b{$band}_v{$point}.txt vtank vout tankp tankn core_gatep core_gaten vbn
-    + var_gatep var_gaten vtune bank_a0 bank_b0 bank_bit0 bank_a3 bank_b3 bank_bit3
-    + buf_gatep buf_gaten outp outn
+    wrdata tune_b{$band}_v{$point}.txt vtank vout $probes
     destroy all
   end
 end

@@ -11,6 +11,9 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import (PITCH, TEXT, Canvas, gate_line_y, mim, mos_row, res_high_po, res_implants,  # noqa: E402
                      res_serpentine, ring, snap)
+from bias_dac import vco_bias_dac  # noqa: E402
+from buffer import vco_buffer  # noqa: E402
+from vref import vco_vref  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUS_X = 2.5          # tank bus centres at -BUS_X (tankp) and +BUS_X (tankn)
@@ -307,7 +310,7 @@ def bank_unit(layout):
     for name, kind, w, nets, gates, rail, x, lift in (
             ("inv_p", "p", 1.0, ["vdd", "bitb"], [("bit", 0)], "vdd", -3.5, 0.0),
             ("sel_p", "p", 1.0, ["bias", "vref"], [("bit", 0)], "vdd", -1.5, 0.0),
-            ("sel_n", "n", 1.0, ["vref", "bias", "vss"], [("bitb", 1), ("bit", 0)], "vss", 1.1, 0.0),
+            ("sel_n", "n", 1.0, ["vref", "bias"], [("bitb", 1)], "vss", 1.1, 0.0),
             ("inv_n", "n", 0.5, ["bitb", "vss"], [("bit", 0)], "vss", 4.17, 0.5)):
         trans = db.DCplxTrans(1, 0, False, x, LOGIC_Y + lift)
         row = mos_row(place(layout, unit, "bank_" + name, trans), kind, w, nets, gates, rail, dummies=False)
@@ -342,7 +345,7 @@ def bank_unit(layout):
     via_column(canvas, right, *bias)
     bit = (LOGIC_Y + 1.175, LOGIC_Y + 1.495)
     canvas.rect("m2", logic["inv_p"]["lines"][0].left, bit[0], logic["inv_n"]["lines"][0].right, bit[1])
-    for name in logic:
+    for name in ("inv_p", "sel_p", "inv_n"):
         line = logic[name]["lines"][0]
         canvas.cuts("via1", line.left, line.bottom, line.right, line.top, margin=LINE_VIA)
     bitb = (LOGIC_Y + 1.675, LOGIC_Y + 1.995)
@@ -397,12 +400,11 @@ def vco_bank(layout):
         y = TRACK_Y[band]
         canvas.cuts("via2", k * UNIT_PITCH - 0.25, y, k * UNIT_PITCH + 0.25, y + TRACK_H)
 
-    # Units of one band are interchangeable to LVS, so their terminals are named in the top
-    # cell. Without the names the benches' probes on xu1 to xu6 find no net.
+    # switch terminals named in the top cell, as the schematic's a0 to b6
     plate_outer = UNIT_CAP_GAP + UNIT_CAP + 0.2
     for k in range(len(BAND_OF_UNIT)):
         for net, x in (("a", -plate_outer + STRAP_W / 2), ("b", plate_outer - STRAP_W / 2)):
-            text = db.DText(f"xu{k}/{net}", db.DTrans(snap(k * UNIT_PITCH + x), 0.0))
+            text = db.DText(f"{net}{k}", db.DTrans(snap(k * UNIT_PITCH + x), 0.0))
             text.size = 0.3
             top.shapes(canvas.layer(TEXT["m3"])).insert(text)
 
@@ -568,7 +570,8 @@ def vco_varactor(layout):
     return top
 
 
-CELLS = {"vco_core": vco_core, "vco_bank": vco_bank, "vco_varactor": vco_varactor}
+CELLS = {"vco_core": vco_core, "vco_bank": vco_bank, "vco_varactor": vco_varactor, "vco_vref": vco_vref,
+         "vco_bias_dac": vco_bias_dac, "vco_buffer": vco_buffer}
 
 
 def build(name):

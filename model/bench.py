@@ -20,13 +20,6 @@ MID = 1
 OSCILLATION_GROUPS = ((0, 1), (2, 3), (4, 5), (6, 7))
 TUNE_DECK = os.path.join(ROOT, "bench", "tune.sp")
 
-# The tune bench's own deck, stopped at 30 ns and kept from 19 ns (23 cycles at 2.08 GHz).
-# The varactor gates are still settling after the kick, with R_v (C_v + C_var) near 19 ns at
-# ss_cold. A 20 ns stop came out up to 0.088 % under the tune bench's 40 ns figures there, and
-# the 30 ns stop is within 0.013 % (tt), 0.035 % (ss_cold) and 0.024 % (ff_hot) of them.
-OSCILLATION_STOP = "30n"
-OSCILLATION_SAVE = "19n"
-
 # drive runs: step, stop and first saved time
 CORE_TRAN = ("5p", "16n", "9n")
 VARACTOR_TRAN = ("10p", "20n", "13n")
@@ -40,8 +33,8 @@ def sweep(values):
     return " ".join(label(value) for value in values)
 
 
-def fixed_loads(path=os.path.join(ROOT, "netlist", "gotailless_vco.sp")):
-    """The macro's own elements that sit only on the tank nodes and vss (MIMs and wire loads)."""
+def fixed_loads(path=os.path.join(ROOT, "netlist", "gotailless_vco.sp"), nodes=("tankp", "tankn", "vss")):
+    """The macro's own elements that sit only on the given nodes (MIMs and wire loads)."""
     with open(path) as handle:
         text = handle.read()
     body = re.search(r"^\.subckt gotailless_vco\b.*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
@@ -55,20 +48,20 @@ def fixed_loads(path=os.path.join(ROOT, "netlist", "gotailless_vco.sp")):
         kind = words[0][0].upper()
         if kind == "X":
             positional = [word for word in words[1:] if "=" not in word]
-            nodes, cell = positional[:-1], positional[-1]
+            terminals, cell = positional[:-1], positional[-1]
         else:
-            nodes, cell = words[1:3], None
+            terminals, cell = words[1:3], None
         if kind not in "XC" or (cell or "").startswith("vco_"):
             continue
-        if set(nodes) <= {"tankp", "tankn", "vss"}:
+        if set(terminals) <= set(nodes):
             lines.append(line.split("$")[0].rstrip())
     if not lines:
-        raise spice.RunError(f"{os.path.basename(path)}: no fixed tank loads found")
+        raise spice.RunError(f"{os.path.basename(path)}: no fixed loads found on {', '.join(nodes)}")
     return "\n".join(lines)
 
 
 def oscillation_body(bands):
-    """The tune bench's deck for some bands, shortened, with the supply current saved."""
+    """The tune bench's deck for some bands, with the supply current saved."""
     with open(TUNE_DECK) as handle:
         text = handle.read()
     bench = os.path.join(ROOT, "bench")
@@ -77,8 +70,9 @@ def oscillation_body(bands):
         (r"^\.include cml_div2\.sp\n", ""),
         (r"^\.include drive\.sp$", f".include {bench}/drive.sp"),
         (r"^(\s*foreach band) 0 1 2 3 4 5 6 7$", r"\1 " + " ".join(str(band) for band in bands)),
-        (r"^(\s*)tran 4p 40n 20n$", rf"\1save vdd#branch\n\1tran 4p {OSCILLATION_STOP} {OSCILLATION_SAVE}"),
-        (r"^(\s*)(let vtank = .*)$", r"\1\2\n\1let idd = -i(vdd)"),
+        (r"^(\s*)(tran .*)$", r"\1save vdd#branch\n\1\2"),
+        (r"^(\s*)\.include probe_save\.sp$", rf"\1.include {bench}/probe_save.sp"),
+        (r"^(\s*)\.include probe_vectors\.sp$", rf"\1.include {bench}/probe_vectors.sp\n\1let idd = -i(vdd)"),
         (r"^(\s*wrdata tune_b\{\$band\}_v\{\$point\}\.txt vtank)", r"\1 idd"),
     ]
     for pattern, replacement in edits:

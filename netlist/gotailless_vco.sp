@@ -11,20 +11,12 @@ Xbuf tankp tankn en outp outn vdd vss vco_buffer
 * centring capacitance, 0.75 pF a side
 * With the core and varactor extracted, band 0 at vtune 1.5 V and band 7 at 0.2 V run at
 * 2.694 and 2.177 GHz at tt (tune at tt).
-XCcp tankp vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCcn tankn vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCcp tankp vss sky130_fd_pr__cap_mim_m3_1 w=18.65 l=18.65
+XCcn tankn vss sky130_fd_pr__cap_mim_m3_1 w=18.65 l=18.65
 
 * estimated wire loads: tank bus and buffer outputs
 Cwtp tankp vss 30f
 Cwtn tankn vss 30f
 Cwop outp vss 10f
 Cwon outn vss 10f
-
-* drawn bank's own tank wiring, from its extraction in signoff/tank.toml
-* The macro benches run the bank as a schematic, so its extracted tank wiring (62.5 and
-* 63.3 fF, 16 fF of it between the nodes) stands here. The switch terminals' own wiring
-* is not included.
-Cwbp tankp vss 47f
-Cwbn tankn vss 47f
-Cwbd tankp tankn 16f
 .ends gotailless_vco

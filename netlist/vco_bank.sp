@@ -1,5 +1,5 @@
 * 3-bit switched MIM bank
-.subckt vco_bank_unit tankp tankn bit vref vdd vss
+.subckt vco_bank_unit tankp tankn a b bit vref vdd vss
 * coupling MIMs, 106 fF each for a 53 fF on unit
 * Both top plates face the tank buses, so a and b each carry a bottom plate.
 XCp tankp a sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
@@ -27,8 +27,8 @@ XMin bitb bit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 
 * bias select
 * The off terminals go to vref and never to vdd, so an off switch stays under
-* 1.95 V with the full tank swing coupled through its MIM.
-XMg bias bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* 1.95 V with the full tank swing coupled through its MIM. An on unit's bias node needs no
+* switch of its own, because the pull-downs hold a and b at ground through the resistors.
 XMrn bias bitb vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMrp bias bit vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 .ends vco_bank_unit
@@ -44,11 +44,13 @@ XMf foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5
 XCf vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * band units
-XU0 tankp tankn band0 vref vdd vss vco_bank_unit
-XU1 tankp tankn band1 vref vdd vss vco_bank_unit
-XU2 tankp tankn band1 vref vdd vss vco_bank_unit
-XU3 tankp tankn band2 vref vdd vss vco_bank_unit
-XU4 tankp tankn band2 vref vdd vss vco_bank_unit
-XU5 tankp tankn band2 vref vdd vss vco_bank_unit
-XU6 tankp tankn band2 vref vdd vss vco_bank_unit
+* Every unit's switch terminals are nets of the bank, so a bench can probe them on the
+* schematic and on the extraction alike, and netgen can tell the units of one band apart.
+XU0 tankp tankn a0 b0 band0 vref vdd vss vco_bank_unit
+XU1 tankp tankn a1 b1 band1 vref vdd vss vco_bank_unit
+XU2 tankp tankn a2 b2 band1 vref vdd vss vco_bank_unit
+XU3 tankp tankn a3 b3 band2 vref vdd vss vco_bank_unit
+XU4 tankp tankn a4 b4 band2 vref vdd vss vco_bank_unit
+XU5 tankp tankn a5 b5 band2 vref vdd vss vco_bank_unit
+XU6 tankp tankn a6 b6 band2 vref vdd vss vco_bank_unit
 .ends vco_bank

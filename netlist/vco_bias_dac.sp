@@ -10,8 +10,13 @@ XMn1 bias1b bias1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=
 XMp2 bias2b bias2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMn2 bias2b bias2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
 
-* header, under 1% of the upper leg at ss_cold
-XMh top enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
+* header
+* W = 30 so that its drop and the on-resistance of the switches under vbn about cancel at
+* codes 3 and 4. At W = 20 it dropped 33 mV at tt (operating point, schematic) and code 3
+* read 0.509 of vdd at ss_cold (dac_codes, schematic), more than 1% under 18/35. At W = 30
+* codes 3 and 4 stay within 0.4% and 0.5% of 18/35 and 20/37 at tt, ss_cold and ff_hot
+* (dac_codes, extracted). Six fingers of 5 um fit beside the upper row without dummies.
+XMh top enb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=33.48 ps=44.64
 
 * unit resistors, about 265 ohm each
 * Every leg is built from one unit so the taps stay ratiometric to vdd across the
@@ -67,7 +72,8 @@ XRc1_3 c1_2 c1_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.0
 XRc1_4 c1_3 s0 vss sky130_fd_pr__res_high_po w=2.85 l=1.0
 XRc0_1 s0 c0_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.0
 XRc0_2 c0_1 vss vss sky130_fd_pr__res_high_po w=2.85 l=1.0
-* 10 um switches, about 40 ohm on against 530 ohm for the smallest segment
+* 10 um switches, 67 to 75 ohm on at tt (operating point, schematic) against 530 ohm for the
+* smallest segment
 XMs2 s2 bias2b s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XMs1 s1 bias1b s0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XMs0 s0 bias0b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32

@@ -16,10 +16,10 @@ XMoff bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 * the shunt side and not to the tank. The gate takes 0.52 of the tank swing with the stage's own
 * gate capacitance, which keeps drain-gate under 1.4 V at ff_hot.
 XCsp tankp gatep sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ 16 fF load on the tank at tt
-XCpp gatep vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCpp vss gatep sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2   $ bottom plate on the gate too, so both MIMs share one met3 plate
 XRbp bias gatep vss sky130_fd_pr__res_high_po w=0.35 l=60   $ 56 kohm, corner near 40 MHz
 XCsn tankn gaten sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-XCpn gaten vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCpn vss gaten sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XRbn bias gaten vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * common-source stages, 0.42 mA each at tt

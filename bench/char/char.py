@@ -13,7 +13,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "measure"))
+sys.path.insert(0, ROOT)
 from corners import CORNERS, header
+from model.bench import fixed_loads
 from var_ceff import fundamental
 from waveform import MeasureError, settled_oscillation
 
@@ -332,7 +334,8 @@ def ends(corners, netlist, out):
 
 def kick_noise(netlist, out):
     """Tank current noise density at resonance in each band, core off, at tt."""
-    folder = simulate(("kick_noise.sp", "tt", "bands", {}, {}, netlist, out))
+    loads = fixed_loads(nodes=("tankp", "tankn", "outp", "outn", "vss"))
+    folder = simulate(("kick_noise.sp", "tt", "bands", {}, {"LOADS": loads}, netlist, out))
     print("kick_noise.sp at tt, tank current noise at resonance with the core off")
     print(f"{'band':>4} {'f GHz':>7} {'pA/rtHz':>8} {'Rp ohm':>7}")
     rows = []

@@ -10,6 +10,11 @@ kick_noise: tank noise current density, the seed of the start-up bench
 .param band = 0 vt = 0.85 dvdd = 0 en_start = 1 en_final = 1 en_at = 1n
 .include ../drive.sp
 
+* the macro's own centring MIMs and wire loads, written in by char.py from the macro netlist
+.subckt macro_loads tankp tankn outp outn vss
+@LOADS@
+.ends
+
 * tank as in the macro, with the core off
 * The core keeps its capacitance and its R_b loss but no gain: its supply pin sits at the tank
 * common mode and its enable is low, so neither pair conducts.
@@ -22,12 +27,7 @@ Xvref en vvar vdd 0 vco_vref
 Xvar tankp tankn vtune vvar 0 vco_varactor
 Xbank tankp tankn band0 band1 band2 en vdd 0 vco_bank
 Xbuf tankp tankn en outp outn vdd 0 vco_buffer
-XCcp tankp 0 sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
-XCcn tankn 0 sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
-Cwtp tankp 0 30f
-Cwtn tankn 0 30f
-Cwop outp 0 10f
-Cwon outn 0 10f
+Xloads tankp tankn outp outn 0 macro_loads
 Xdiv outp outn divp divn vdd_div 0 cml_div2
 Cdp divp 0 10f
 Cdn divn 0 10f
