@@ -12,15 +12,16 @@ Cdp divp 0 10f
 Cdn divn 0 10f
 
 * tank noise, the start-up seed
-* The .noise run of the tank with the core off (char.py noise) gives its current noise at
-* resonance, sqrt(4kT/Rp) at 27 C, listed per band in A/rtHz. A held Gaussian sample of
-* sigma and hold time ts has a one-sided density of 2 sigma^2 ts sinc^2(f ts), so
-* sigma = density / sqrt(2 ts sinc^2) with the sinc taken at 2.45 GHz (0.954 for 50 ps).
+* The .noise run of the tank with the core off and the drawn leaves extracted (char.py noise)
+* gives its current noise at resonance, sqrt(4kT/Rp) at 27 C, listed per band in A/rtHz. A held
+* Gaussian sample of sigma and hold time ts has a one-sided density of 2 sigma^2 ts
+* sinc^2(f ts), so sigma = density / sqrt(2 ts sinc^2) with the sinc taken at 2.45 GHz (0.954
+* for 50 ps).
 * The hold time is 50 ps because every new sample is a breakpoint, and at 10 ps the
 * run took 1.8 times as long.
-.param noise_density = {band == 0 ? 4.45p : band == 1 ? 4.58p : band == 2 ? 4.70p :
-+                       band == 3 ? 4.82p : band == 4 ? 4.94p : band == 5 ? 5.05p :
-+                       band == 6 ? 5.16p : 5.27p}
+.param noise_density = {band == 0 ? 4.49p : band == 1 ? 4.61p : band == 2 ? 4.73p :
++                       band == 3 ? 4.84p : band == 4 ? 4.95p : band == 5 ? 5.05p :
++                       band == 6 ? 5.15p : 5.25p}
 .param noise_ts = 50p
 .param noise_sinc = {sin(3.14159265 * 2.45g * noise_ts) / (3.14159265 * 2.45g * noise_ts)}
 .param noise_sigma = {noise_density / sqrt(2 * noise_ts) / noise_sinc}

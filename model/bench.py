@@ -83,12 +83,43 @@ def oscillation_body(bands):
     return text.split("\n", 1)[1]
 
 
-def write_decks(corner, plan):
+def pgate_core(path):
+    """vco_core from a cell netlist as vco_core_pgate, whose cross-coupled pfets take their
+    gates from two more ports, pgatep for the gates on tankp and pgaten for those on tankn."""
+    with open(path) as handle:
+        text = handle.read()
+    match = re.search(r"^\.subckt\s+vco_core\s+(.*?)$(.*?)^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise spice.RunError(f"{os.path.basename(path)}: no vco_core subcircuit")
+    ports = match.group(1).split()
+    if ports[:2] != ["tankp", "tankn"]:
+        raise spice.RunError(f"{os.path.basename(path)}: vco_core ports {' '.join(ports)}")
+    moved = {"tankp": 0, "tankn": 0}
+    lines = []
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if (len(words) > 5 and words[0][0] in "xX" and "pfet" in words[5].lower()
+                and words[2] in moved):
+            moved[words[2]] += 1
+            words[2] = "pgate" + words[2][-1]
+            line = " ".join(words)
+        lines.append(line)
+    if moved["tankp"] == 0 or moved["tankp"] != moved["tankn"]:
+        raise spice.RunError(f"{os.path.basename(path)}: vco_core has {moved['tankp']} and "
+                             f"{moved['tankn']} pfets with their gates on tankp and tankn")
+    return "\n".join([f".subckt vco_core_pgate {' '.join(ports)} pgatep pgaten"] + lines
+                      + [".ends vco_core_pgate"])
+
+
+def block_decks(corner, plan):
+    """The drive runs of every block at the corner, longest first."""
     common = {"BENCH": os.path.join(ROOT, "bench"), "FREQ": f"{F_DRIVE:g}"}
     spice.deck(corner, "core", "core: vco_core at its bias codes, driven tank", dict(
-        common, BANDS=" ".join(str(band) for band in plan.code_bands.values()),
-        OFFSETS=sweep(plan.offsets), AMPLITUDES=sweep(plan.core_amplitudes),
-        PHASES=sweep((-1,) + plan.phases), THIRD=plan.third,
+        common, CODES=" ".join(str(code) for code in plan.core_codes),
+        OFFSETS=sweep(plan.offsets), PGATES=sweep(plan.pgates),
+        AMPLITUDES=sweep(plan.core_amplitudes), PHASES=sweep((-1,) + plan.phases),
+        THIRD=plan.third, PGATE_CORE=pgate_core(corner.netlist),
         STEP=CORE_TRAN[0], STOP=CORE_TRAN[1], START=CORE_TRAN[2]))
     spice.deck(corner, "var", "var: vco_varactor and vco_vref, driven tank", dict(
         common, VCM=DRIVE_VCM, VTUNE=sweep(plan.vtune), AMPLITUDES=sweep(plan.var_amplitudes),
@@ -98,13 +129,16 @@ def write_decks(corner, plan):
         STEP=TANK_TRAN[0], STOP=TANK_TRAN[1], START=TANK_TRAN[2],
         AC_POINTS=AC_SWEEP[0], AC_START=f"{AC_SWEEP[1]:g}", AC_STOP=f"{AC_SWEEP[2]:g}",
         FIXED=fixed_loads()))
+    return ["core", "var", "tank"]
+
+
+def oscillation_decks(corner, groups=OSCILLATION_GROUPS):
     names = []
-    for bands in OSCILLATION_GROUPS:
+    for bands in groups:
         name = "osc_" + "".join(str(band) for band in bands)
         names.append(spice.deck(corner, "osc", f"{name}: oscillator, bands {bands}",
                                 {"BODY": oscillation_body(bands)}, macro=True, run=name))
-    # longest first, so the workers finish together
-    return names + ["core", "var", "tank"]
+    return names
 
 
 # comparison with the oscillator runs
@@ -224,7 +258,7 @@ def main(argv):
         plan = Plan()
         # --reuse measures the run folder's files again without simulating
         if "--reuse" not in argv[1:]:
-            spice.run_all(corner, write_decks(corner, plan), JOBS)
+            spice.run_all(corner, oscillation_decks(corner) + block_decks(corner, plan), JOBS)
         clock.lap("simulations")
 
         model = Model.from_blocks(read_blocks(Runs(corner.folder), plan), plan, F_DRIVE)

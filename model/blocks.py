@@ -51,24 +51,24 @@ def drive_admittance(path, current, f=F_DRIVE, cycles=CYCLES):
     return current_phasors[0] / voltage[0]
 
 
-def third_harmonic(runs, band, amplitude, phases):
+def third_harmonic(runs, code, amplitude, phases):
     """The core's third-harmonic behaviour at one amplitude, from a plain drive run and two runs
     with a third harmonic added at two phases.
 
     Returns I3 of the plain run, and the maps m1 and m3 that give the change of the fundamental
     and third-harmonic current for a third-harmonic voltage x + j y: dI = m[0] x + m[1] y.
     """
-    voltage, current = drive_run(runs.core(band, 0.0, amplitude), "id")
+    voltage, current = drive_run(runs.core(code, 0.0, 0.0, amplitude), "id")
     y1 = current[0] / voltage[0]
     steps, d1, d3 = [], [], []
     for phase in phases:
-        v, i = drive_run(runs.core(band, 0.0, amplitude, phase), "id")
+        v, i = drive_run(runs.core(code, 0.0, 0.0, amplitude, phase), "id")
         steps.append(v[1] - voltage[1])
         d1.append(i[0] - y1 * v[0])
         d3.append(i[1] - current[1])
     basis = np.array([[step.real for step in steps], [step.imag for step in steps]])
     if abs(np.linalg.det(basis)) < 1e-6 * np.max(np.abs(basis)) ** 2:
-        raise MeasureError(f"core, band {band}: third-harmonic runs do not span two phases")
+        raise MeasureError(f"core, code {code}: third-harmonic runs do not span two phases")
     inverse = np.linalg.inv(basis)
     return current[1], np.array(d1) @ inverse, np.array(d3) @ inverse
 
@@ -93,9 +93,9 @@ class Runs:
     def __init__(self, folder):
         self.folder = folder
 
-    def core(self, band, offset, amplitude, phase=-1):
-        return os.path.join(self.folder, f"core_b{band}_o{label(offset)}_p{label(phase)}"
-                                         f"_a{label(amplitude)}.txt")
+    def core(self, code, offset, pgate, amplitude, phase=-1):
+        return os.path.join(self.folder, f"core_c{code}_o{label(offset)}_g{label(pgate)}"
+                                         f"_p{label(phase)}_a{label(amplitude)}.txt")
 
     def varactor(self, vtune, amplitude):
         return os.path.join(self.folder, f"var_t{label(vtune)}_a{label(amplitude)}.txt")
@@ -110,26 +110,31 @@ class Runs:
 def read_blocks(runs, plan):
     """Every block's Y_d at F_DRIVE over the plan's sweeps, and the .ac blocks against f.
 
-    The core table is indexed [code, offset, amplitude], the varactor [vtune, amplitude], and
-    bank (units off and on) and buffer [amplitude].
+    The core tables are indexed [code, shift, amplitude], with the shift on vbn in core and on
+    the pfet gates in core_pgate, the varactor [vtune, amplitude], and bank (units off and on)
+    and buffer [amplitude].
     """
-    core = np.array([[[drive_admittance(runs.core(band, offset, amplitude), "id")
+    core = np.array([[[drive_admittance(runs.core(code, offset, 0.0, amplitude), "id")
                        for amplitude in plan.core_amplitudes]
                       for offset in plan.offsets]
-                     for band in plan.code_bands.values()])
+                     for code in plan.core_codes])
+    core_pgate = np.array([[[drive_admittance(runs.core(code, 0.0, pgate, amplitude), "id")
+                             for amplitude in plan.core_amplitudes]
+                            for pgate in plan.pgates]
+                           for code in plan.core_codes])
     varactor = np.array([[drive_admittance(runs.varactor(vtune, amplitude), "id")
                           for amplitude in plan.var_amplitudes]
                          for vtune in plan.vtune])
-    third = [[third_harmonic(runs, band, amplitude, plan.phases)
+    third = [[third_harmonic(runs, code, amplitude, plan.phases)
               for amplitude in plan.core_amplitudes]
-             for band in plan.code_bands.values()]
+             for code in plan.core_codes]
     bank = {band: np.array([drive_admittance(runs.tank(band, amplitude), "bank_id")
                             for amplitude in plan.tank_amplitudes])
             for band in (0, 7)}
     buffer = np.array([drive_admittance(runs.tank(0, amplitude), "buffer_id")
                        for amplitude in plan.tank_amplitudes])
     f, small = ac_admittance(runs.tank_ac(), ("ind", "fixed"))
-    return {"core": core,
+    return {"core": core, "core_pgate": core_pgate,
             "core_i3": np.array([[entry[0] for entry in row] for row in third]),
             "core_m1": np.array([[entry[1] for entry in row] for row in third]),
             "core_m3": np.array([[entry[2] for entry in row] for row in third]),
@@ -153,15 +158,19 @@ def band_codes(path=os.path.join(ROOT, "bench", "codes.sp")):
 
 
 class Plan:
-    """Sweeps of the drive runs."""
+    """Sweeps of the drive runs.
 
-    def __init__(self, codes=None):
+    codes is the bias code of each band. The core runs cover every code of the table, or
+    core_codes when given, each with DC shifts on vbn (offsets) and on the pfet gates (pgates).
+    """
+
+    def __init__(self, codes=None, core_codes=None, shifts=(-0.02, 0.0, 0.02)):
         self.codes = band_codes() if codes is None else list(codes)
-        # the first band of each code stands for it in the core runs
-        self.code_bands = {}
-        for band, code in enumerate(self.codes):
-            self.code_bands.setdefault(code, band)
-        self.offsets = (-0.02, 0.0, 0.02)
+        self.core_codes = tuple(sorted(set(self.codes) if core_codes is None else core_codes))
+        if 0.0 not in shifts:
+            raise MeasureError("the core's gate shifts must include 0")
+        self.offsets = tuple(shifts)
+        self.pgates = tuple(shifts)
         # third harmonic, relative to the fundamental, and its phases
         self.third = 0.04
         self.phases = (0, 90)
