@@ -2,7 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/vco.toml
 
-.PHONY: deps chain test signoff char codes layout layout-png crossings datasheet-png
+.PHONY: deps chain test signoff char codes layout layout-png crossings datasheet-png \
+	phase-noise-band model-codes
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -44,6 +45,25 @@ crossing-%:
 	  grep -E "^(row|$$bench )" $$log || true; \
 	done; exit $$status
 
+# the model outside CI at the three corners, one at a time, with the configuration's drawn cells
+# phase-noise estimate at 2.400, 2.44 and 2.4835 GHz, printed as one table
+SWEEP_CORNERS = tt,ss_cold,ff_hot
+BAND_RUNS ?= build/phase_noise_band
+CODES_RUNS ?= build/model_codes
+
+phase-noise-band: deps layout
+	$(SIGNOFF) sim bench/model_sweeps.toml model_band --corner $(SWEEP_CORNERS) --samples 0 -j 1 \
+	  --out $(BAND_RUNS)
+	$(PYTHON) model/sweeps.py table $(BAND_RUNS)/spec/model_band
+
+# band 3 at vtune 0.85 V and every bias code, model against oscillator runs, as
+# model_codes.csv in each corner's run folder and doc/model_codes.png
+model-codes: deps layout
+	$(SIGNOFF) sim bench/model_sweeps.toml model_codes --corner $(SWEEP_CORNERS) --samples 0 -j 1 \
+	  --out $(CODES_RUNS)
+	$(PYTHON) model/sweeps.py table $(CODES_RUNS)/spec/model_codes
+	$(PYTHON) doc/model_codes.py $(CODES_RUNS)/spec/model_codes
+
 # drawn cells into build/gds/, which tank.toml checks
 layout: deps
 	$(PYTHON) layout/draw.py
@@ -52,6 +72,9 @@ layout-png: deps
 	$(PYTHON) layout/draw.py vco_core --png doc/core_layout.png
 	$(PYTHON) layout/draw.py vco_varactor --png doc/varactor_layout.png
 	$(PYTHON) layout/draw.py vco_bank --png doc/bank_layout.png
+	$(PYTHON) layout/draw.py vco_vref --png doc/vref_layout.png
+	$(PYTHON) layout/draw.py vco_bias_dac --png doc/bias_dac_layout.png
+	$(PYTHON) layout/draw.py vco_buffer --png doc/buffer_layout.png
 
 # datasheet plots in doc/ from the runs of `make signoff`, or RUNS=another run folder
 datasheet-png: deps

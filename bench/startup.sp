@@ -15,14 +15,14 @@ Cdn divn 0 10f
 * The .noise run of the tank with the core off and the drawn leaves extracted (char.py noise)
 * gives its current noise at resonance, sqrt(4kT/Rp) at 27 C, listed per band in A/rtHz. A held
 * Gaussian sample of sigma and hold time ts has a one-sided density of 2 sigma^2 ts
-* sinc^2(f ts), so sigma = density / sqrt(2 ts sinc^2) with the sinc taken at 2.45 GHz (0.954
-* for 50 ps).
-* The hold time is 50 ps because every new sample is a breakpoint, and at 10 ps the
-* run took 1.8 times as long.
+* sinc^2(f ts), so sigma = density / sqrt(2 ts sinc^2) with the sinc taken at 2.45 GHz (0.904
+* for 100 ps).
+* The hold time is 100 ps because every new sample is a breakpoint. At 50 ps the eight bands
+* took 1.31 times the CPU at tt for the same t90 within 1 ns, and at 10 ps 1.8 times that.
 .param noise_density = {band == 0 ? 4.49p : band == 1 ? 4.61p : band == 2 ? 4.73p :
 +                       band == 3 ? 4.84p : band == 4 ? 4.95p : band == 5 ? 5.05p :
 +                       band == 6 ? 5.15p : 5.25p}
-.param noise_ts = 50p
+.param noise_ts = 100p
 .param noise_sinc = {sin(3.14159265 * 2.45g * noise_ts) / (3.14159265 * 2.45g * noise_ts)}
 .param noise_sigma = {noise_density / sqrt(2 * noise_ts) / noise_sinc}
 Inoise xvco.tankp xvco.tankn dc 0 trrandom(2 {noise_ts} 0 {noise_sigma} 0)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The faults that the design review found in the plan, with the case that shows each one, its severity, the fix and the test or run that covers it. Runs marked built exist in the project, and the others stand in the pending list. R2.1 and R2.2 came from a second reading of the plan, and DR15 on from the review of the AC-coupled varactor.
+The faults that the design review found in the plan, with the case that shows each one, its severity, the fix and the test or run that covers it. Runs marked built exist in the project. Those marked not built yet belong to the drawn macro or the automatic band search, which come later. R2.1 and R2.2 came from a second reading of the plan, DR15 on from the review of the AC-coupled varactor, and DR20 on from the review of the drawn leaves.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,46 @@ The faults that the design review found in the plan, with the case that shows ea
      - A two-nfet stack for vvar moves against the C-V at the corners
      - vvar is a resistor divider
      - char.py vref and ceff at four corners (built); the kvco bench (built)
+   * - DR20
+     - serious
+     - The bank's switch-terminal wiring, about 36 fF differential in band 0, was not yet in the macro benches, and would pull the top of the range to about 2.52 GHz at ss_cold
+     - Re-centre once every leaf runs from its extraction, keeping 20 MHz at both ends at every corner and crossing
+     - coverage_high and coverage_low with every leaf extracted (built), @@DR20_ROWS@@; make crossings (built), @@DR20_CROSS@@; the macro's two-point tuning-ends deck at the crossings is not built yet
+   * - DR21
+     - serious
+     - At ss_cold channel 2420 falls to band 1 at vtune near 0.22 V, and between bands 4 and 7 the midpoint lies about 1 MHz under the upper band's reach
+     - Final decision at about 0.6 of the step above the lower band's count, from the model's curves
+     - not built yet (the automatic band search)
+   * - DR22
+     - serious
+     - A 3 us search run can't both fit and resolve a band
+     - The count window is a static input port, and the run takes about 4 us with at least 100 counts
+     - not built yet (the automatic band search)
+   * - DR23
+     - serious
+     - Extracted leaves everywhere take CI past 30 minutes on 8 cores
+     - Configurations side by side, the tune bench shortened to its measured window, one shared probe list, a CPU table with measured times
+     - the CI log gives each configuration's time and the README its total (built), @@DR23@@
+   * - DR24
+     - moderate
+     - Ideal wire loads in the macro subcircuit fail LVS once the macro is drawn, and a probe two levels into a drawn cell does not resolve
+     - Wiring loads in a bench-side subcircuit, probes on named nets and pins
+     - the bank's switch terminals are named nets of vco_bank (a0 to a6, b0 to b6) and the tune, startup and stress benches probe them on the extraction (built); the bench-side loads and the drawn macro's LVS are not built yet
+   * - DR25
+     - moderate
+     - The bank and buffer faults patched only schematics, which would fail the match once those blocks run from extraction
+     - A fault in a drawn block patches its drawing and its schematic together and is rebuilt by its build command
+     - signoff's faults check (built): bank_unit_weight caught by model_agreement and buffer_input_phase by function_tt, each with its layout redrawn, @@DR25@@
+   * - DR26
+     - moderate
+     - A missing or stopped divider output, a stale count or a target out of range runs the search to band 0 or 7 with no flag, and a 12-bit count wraps in band 0 at ff_hot
+     - Saturating counter, count floor and ceiling, count time-out and an error output with done low
+     - not built yet (the automatic band search)
+   * - DR27
+     - moderate
+     - The plan counted 31 DAC units where the DAC has 43
+     - 43 units, the switched segments together at the grounded end
+     - LVS of vco_bias_dac in signoff/tank.toml and its dac_codes row (built), @@DR27@@
 
 Review runs of the first circuit
 --------------------------------

@@ -2,7 +2,8 @@
 
 import klayout.db as db
 
-from devices import PITCH, SD, Canvas, gate_line_y, mim, mos_row, res_high_po, res_implants, res_serpentine
+from devices import (PITCH, SD, Canvas, gate_line_y, mim, moved, mos_row, place, res_high_po, res_implants,
+                     res_serpentine)
 
 # tank buses in line with the core's
 TANK_X = 2.5
@@ -33,16 +34,6 @@ GATE_ROOM = 0.4
 RING_LEFT = SD / 2 + 0.45 + 0.29
 RING_BOTTOM = 0.55 + 0.29
 RING_SPAN = SD + 2 * (0.45 + 0.29)
-
-
-def place(layout, parent, name, trans):
-    cell = layout.create_cell(name)
-    parent.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return Canvas(layout, cell)
-
-
-def moved(trans, box):
-    return trans * box
 
 
 def ring_top(w, lines=1, gate_room=GATE_ROOM):

@@ -91,6 +91,17 @@ class Canvas:
         self.cell.shapes(self.layer(TEXT[metal])).insert(text)
 
 
+def place(layout, parent, name, trans):
+    """A new cell instantiated in parent, and its canvas."""
+    cell = layout.create_cell(name)
+    parent.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return Canvas(layout, cell)
+
+
+def moved(trans, box):
+    return trans * box
+
+
 def ring(canvas, inner, kind, width=0.29):
     """Tap ring around inner box: p+ to the substrate (kind 'p') or n+ in n-well (kind 'n')."""
     x1, y1, x2, y2 = inner.left, inner.bottom, inner.right, inner.top

@@ -9,8 +9,8 @@ import zlib
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (PITCH, TEXT, Canvas, gate_line_y, mim, mos_row, res_high_po, res_implants,  # noqa: E402
-                     res_serpentine, ring, snap)
+from devices import (PITCH, TEXT, Canvas, gate_line_y, mim, mos_row, moved, place, res_high_po,  # noqa: E402
+                     res_implants, res_serpentine, ring, snap)
 from bias_dac import vco_bias_dac  # noqa: E402
 from buffer import vco_buffer  # noqa: E402
 from vref import vco_vref  # noqa: E402
@@ -30,16 +30,6 @@ def common_centroid(units, a, b, rail):
         nets += [drain, rail]
         gates += [(gate, line), (gate, line)]
     return nets, gates
-
-
-def place(layout, top, name, trans):
-    cell = layout.create_cell(name)
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return Canvas(layout, cell)
-
-
-def moved(trans, box):
-    return trans * box
 
 
 def vco_core(layout):

@@ -3,14 +3,13 @@ import os
 
 import numpy as np
 
-from waveform import MeasureError, about, cycles, frequency, main, read_wrdata, rising_crossings
+from waveform import MeasureError, about, cycles, divider_frequency, frequency, main, read_wrdata
 
 F_DRIVE = 2.44e9
 F_TOLERANCE = 0.01
 CYCLES = 20
 SETTLE_TOLERANCE = 0.02
 DIVIDER_CYCLES = 8
-DIVIDER_MIN_SWING = 0.1
 
 
 def swing(t, vout):
@@ -33,27 +32,12 @@ def swing(t, vout):
     return float(last), f
 
 
-def divider(t, vdiv):
-    """Divider output frequency over its last cycles, if it still toggles at the end."""
-    late = t > (t[0] + t[-1]) / 2
-    half = (vdiv[late].max() - vdiv[late].min()) / 2
-    if half < DIVIDER_MIN_SWING:
-        raise MeasureError(f"divider swing {half:.3f} V is under {DIVIDER_MIN_SWING} V")
-    edges, _ = rising_crossings(t, vdiv)
-    f = frequency(edges, DIVIDER_CYCLES)
-
-    # a stalled divider keeps its old edges, so the last one must be recent
-    if t[-1] - edges[-1] > 2 / f:
-        raise MeasureError(f"divider stops toggling at {edges[-1] * 1e9:.2f} ns")
-    return f
-
-
 def measure(folder):
     name = "buffer_out.txt"
     with about(name):
         t, columns = read_wrdata(os.path.join(folder, name), ["outp", "outn", "divp", "divn"])
         out_pp, f_out = swing(t, columns["outp"] - columns["outn"])
-        f_div = divider(t, columns["divp"] - columns["divn"])
+        f_div = divider_frequency(t, columns["divp"] - columns["divn"], DIVIDER_CYCLES)
     return [("out_mvpp", 1000 * out_pp), ("div_ratio", f_out / f_div)]
 
 

@@ -149,6 +149,21 @@ def frequency(edges, count):
     return count / (edges[-1] - edges[-count - 1])
 
 
+def divider_frequency(t, vdiv, count, min_swing=0.1):
+    """Divider output frequency over its last count cycles, if it still toggles at the end."""
+    late = t > (t[0] + t[-1]) / 2
+    half = (vdiv[late].max() - vdiv[late].min()) / 2
+    if half < min_swing:
+        raise MeasureError(f"divider swing {half:.3f} V is under {min_swing} V")
+    edges, _ = rising_crossings(t, vdiv)
+    f = frequency(edges, count)
+
+    # a divider that stalls keeps its old edges, so its last edge must be recent
+    if t[-1] - edges[-1] > 2 / f:
+        raise MeasureError(f"divider stops toggling at {edges[-1] * 1e9:.2f} ns")
+    return f
+
+
 def harmonics(t, v, f, orders):
     """Complex amplitudes V of v at each order of f, v = Re(V exp(j n w t)), fitted together
     with a DC term."""

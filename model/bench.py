@@ -83,9 +83,8 @@ def oscillation_body(bands):
     return text.split("\n", 1)[1]
 
 
-def pgate_core(path):
-    """vco_core from a cell netlist as vco_core_pgate, whose cross-coupled pfets take their
-    gates from two more ports, pgatep for the gates on tankp and pgaten for those on tankn."""
+def core_subckt(path):
+    """Ports and body lines of vco_core in a cell netlist."""
     with open(path) as handle:
         text = handle.read()
     match = re.search(r"^\.subckt\s+vco_core\s+(.*?)$(.*?)^\.ends", text,
@@ -95,12 +94,22 @@ def pgate_core(path):
     ports = match.group(1).split()
     if ports[:2] != ["tankp", "tankn"]:
         raise spice.RunError(f"{os.path.basename(path)}: vco_core ports {' '.join(ports)}")
+    return ports, match.group(2).splitlines()
+
+
+def _mosfet(words, kind):
+    return len(words) > 5 and words[0][0] in "xX" and kind in words[5].lower()
+
+
+def pgate_core(path):
+    """vco_core from a cell netlist as vco_core_pgate, whose cross-coupled pfets take their
+    gates from two more ports, pgatep for the gates on tankp and pgaten for those on tankn."""
+    ports, body = core_subckt(path)
     moved = {"tankp": 0, "tankn": 0}
     lines = []
-    for line in match.group(2).splitlines():
+    for line in body:
         words = line.split()
-        if (len(words) > 5 and words[0][0] in "xX" and "pfet" in words[5].lower()
-                and words[2] in moved):
+        if _mosfet(words, "pfet") and words[2] in moved:
             moved[words[2]] += 1
             words[2] = "pgate" + words[2][-1]
             line = " ".join(words)
@@ -112,15 +121,37 @@ def pgate_core(path):
                       + [".ends vco_core_pgate"])
 
 
-def block_decks(corner, plan):
-    """The drive runs of every block at the corner, longest first."""
+def core_pairs(path):
+    """Instance names of the core's cross-coupled devices: the nfets with a drain or source on
+    the tank, and the pfets with their gate on it. An extracted core lists every finger."""
+    _, body = core_subckt(path)
+    tank = {"tankp", "tankn"}
+    pairs = {"nfet": [], "pfet": []}
+    for line in body:
+        words = line.split()
+        if _mosfet(words, "nfet") and tank & {words[1], words[3]}:
+            pairs["nfet"].append(words[0])
+        elif _mosfet(words, "pfet") and words[2] in tank:
+            pairs["pfet"].append(words[0])
+    for kind, names in pairs.items():
+        if not names:
+            raise spice.RunError(f"{os.path.basename(path)}: no {kind} pair in vco_core")
+    return pairs
+
+
+def block_decks(corner, plan, core_decks=1, core_tran=CORE_TRAN):
+    """The drive runs of every block at the corner, longest first, with the core's codes
+    split over several decks when there are many."""
     common = {"BENCH": os.path.join(ROOT, "bench"), "FREQ": f"{F_DRIVE:g}"}
-    spice.deck(corner, "core", "core: vco_core at its bias codes, driven tank", dict(
-        common, CODES=" ".join(str(code) for code in plan.core_codes),
-        OFFSETS=sweep(plan.offsets), PGATES=sweep(plan.pgates),
-        AMPLITUDES=sweep(plan.core_amplitudes), PHASES=sweep((-1,) + plan.phases),
-        THIRD=plan.third, PGATE_CORE=pgate_core(corner.netlist),
-        STEP=CORE_TRAN[0], STOP=CORE_TRAN[1], START=CORE_TRAN[2]))
+    core = dict(common, OFFSETS=sweep(plan.offsets), PGATES=sweep(plan.pgates),
+                AMPLITUDES=sweep(plan.core_amplitudes), PHASES=sweep((-1,) + plan.phases),
+                THIRD=plan.third, PGATE_CORE=pgate_core(corner.netlist),
+                STEP=core_tran[0], STOP=core_tran[1], START=core_tran[2])
+    cores = []
+    for number, codes in enumerate(np.array_split(plan.core_codes, core_decks)):
+        run = "core" if core_decks == 1 else f"core_{number}"
+        cores.append(spice.deck(corner, "core", f"{run}: vco_core at its bias codes, driven tank",
+                                dict(core, CODES=" ".join(map(str, codes))), run=run))
     spice.deck(corner, "var", "var: vco_varactor and vco_vref, driven tank", dict(
         common, VCM=DRIVE_VCM, VTUNE=sweep(plan.vtune), AMPLITUDES=sweep(plan.var_amplitudes),
         STEP=VARACTOR_TRAN[0], STOP=VARACTOR_TRAN[1], START=VARACTOR_TRAN[2]))
@@ -129,7 +160,7 @@ def block_decks(corner, plan):
         STEP=TANK_TRAN[0], STOP=TANK_TRAN[1], START=TANK_TRAN[2],
         AC_POINTS=AC_SWEEP[0], AC_START=f"{AC_SWEEP[1]:g}", AC_STOP=f"{AC_SWEEP[2]:g}",
         FIXED=fixed_loads()))
-    return ["core", "var", "tank"]
+    return cores + ["var", "tank"]
 
 
 def oscillation_decks(corner, groups=OSCILLATION_GROUPS):
@@ -187,6 +218,7 @@ def operating_figures(point):
         ("op_q_tank", point["q_tank"]),
         ("kvco_mhz_per_v", point["kvco_hz_per_v"] / 1e6),
         ("k_bias_mhz_per_v", point["k_bias_hz_per_v"] / 1e6),
+        ("k_pgate_mhz_per_v", point["k_pgate_hz_per_v"] / 1e6),
     ]
 
 
@@ -228,8 +260,8 @@ def report(corner, model, point, rows, terms, clock):
         ("buffer", f"{model.buffer.capacitance(1.6) * 1e15:.2f} fF, "
                    f"{model.buffer.conductance(1.6) * 1e6:.2f} uS"),
     ]
-    for (code, offset), core in sorted(model.cores.items()):
-        if offset == 0:
+    for (code, offset, pgate), core in sorted(model.cores.items()):
+        if offset == 0 and pgate == 0:
             blocks.append((f"core, code {code}", f"{core.capacitance(1.6) * 1e15:.2f} fF, "
                                                   f"{core.conductance(1.6) * 1e3:.3f} mS"))
     for vtune in VTUNE_POINTS:
@@ -258,6 +290,7 @@ def main(argv):
         plan = Plan()
         # --reuse measures the run folder's files again without simulating
         if "--reuse" not in argv[1:]:
+            # longest first, so the workers finish together
             spice.run_all(corner, oscillation_decks(corner) + block_decks(corner, plan), JOBS)
         clock.lap("simulations")
 
@@ -270,7 +303,8 @@ def main(argv):
         figures = dict(agreement_figures(rows) + operating_figures(point))
         clock.lap("model")
 
-        terms = noise.estimate(corner, point)
+        terms = noise.estimate(corner, point, pgate_core(corner.netlist),
+                               core_pairs(corner.netlist))
         figures.update(terms)
         clock.lap("phase noise")
         report(corner, model, point, rows, terms, clock)

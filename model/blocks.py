@@ -162,9 +162,12 @@ class Plan:
 
     codes is the bias code of each band. The core runs cover every code of the table, or
     core_codes when given, each with DC shifts on vbn (offsets) and on the pfet gates (pgates).
+    Shifts of (0,) leave the core at its own bias, which is all that the frequency and
+    amplitude need. wide stretches every amplitude sweep down to 1.0 V and up to 2.4 V, for
+    codes whose amplitude falls outside those of the table's codes.
     """
 
-    def __init__(self, codes=None, core_codes=None, shifts=(-0.02, 0.0, 0.02)):
+    def __init__(self, codes=None, core_codes=None, shifts=(-0.02, 0.0, 0.02), wide=False):
         self.codes = band_codes() if codes is None else list(codes)
         self.core_codes = tuple(sorted(set(self.codes) if core_codes is None else core_codes))
         if 0.0 not in shifts:
@@ -174,7 +177,12 @@ class Plan:
         # third harmonic, relative to the fundamental, and its phases
         self.third = 0.04
         self.phases = (0, 90)
-        self.core_amplitudes = (1.2, 1.4, 1.6, 1.8, 2.0)
         self.vtune = tuple(np.round(np.linspace(0.2, 1.5, 7), 4))
-        self.var_amplitudes = (1.2, 1.5, 1.8, 2.1)
-        self.tank_amplitudes = (1.2, 1.6, 2.0)
+        if wide:
+            self.core_amplitudes = (1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4)
+            self.var_amplitudes = (1.0, 1.35, 1.7, 2.05, 2.4)
+            self.tank_amplitudes = (1.0, 1.7, 2.4)
+        else:
+            self.core_amplitudes = (1.2, 1.4, 1.6, 1.8, 2.0)
+            self.var_amplitudes = (1.2, 1.5, 1.8, 2.1)
+            self.tank_amplitudes = (1.2, 1.6, 2.0)

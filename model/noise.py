@@ -3,10 +3,12 @@
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 estimate weights quasi-static .noise runs at held phases of the cycle by the impulse
 sensitivity that charge steps in a transient give (model.isf), and adds the low-frequency
-noise that reaches the varactor and core gates through Kvco and K_bias.
+noise that reaches the varactor and core gates through Kvco and K_bias, and the core pairs'
+own flicker noise through the frequency's slope against a common shift of their gates.
 """
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -121,6 +123,36 @@ def gate_noise(path, fm):
     return densities
 
 
+# flicker generators of the core's own devices, as ngspice names them
+CORE_FLICKER = re.compile(r"^onoise\.m\.xcore\.([^.]+)\..*\.1overf$")
+
+
+def pair_flicker(path, fm, devices):
+    """Flicker density (V^2/Hz) at fm of one core pair, referred to the run's input, which is a
+    common shift of the pair's gates: the pair's generators at the output over the gain."""
+    label = os.path.basename(path)
+    header = _header(path)
+    wanted = {device.lower() for device in devices}
+    chosen = {}
+    for name in header:
+        match = CORE_FLICKER.match(name)
+        if match and match.group(1) in wanted:
+            chosen[name] = match.group(1)
+    missing = sorted(wanted - set(chosen.values()))
+    if missing:
+        raise MeasureError(f"{label}: no flicker generator for {', '.join(missing)}")
+    with about(label):
+        frequency, columns = read_wrdata(path, ["onoise_spectrum", "inoise_spectrum"]
+                                         + list(chosen))
+        if not frequency[0] <= fm <= frequency[-1]:
+            raise MeasureError(f"{fm:.4g} Hz is outside the run's frequencies")
+    at = {name: float(np.interp(fm, frequency, column)) ** 2 for name, column in columns.items()}
+    if not at["inoise_spectrum"] > 0:
+        raise MeasureError(f"{label}: no input-referred noise")
+    power_gain = at["onoise_spectrum"] / at["inoise_spectrum"]
+    return sum(at[name] for name in chosen) / power_gain
+
+
 def phase_noise(stems, f0, fm):
     """From the quasi-static runs, phase by phase: the differential noise current density at
     f0, the core's share of it, and every flicker generator's density at fm as [source, phase]."""
@@ -173,8 +205,9 @@ def _elapsed(label, clock):
     print(f"noise: {label}: {wall:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr)
 
 
-def simulate(corner, point, phases=PHASES, jobs=JOBS):
-    """Write and run every deck of the estimate in the run folder."""
+def simulate(corner, point, core, phases=PHASES, jobs=JOBS):
+    """Write and run every deck of the estimate in the run folder. core is the text of
+    vco_core_pgate, for the pairs' flicker run."""
     start = spice.Clock()
     f0 = point["f_hz"]
     times = isf.centres(f0)
@@ -187,8 +220,10 @@ def simulate(corner, point, phases=PHASES, jobs=JOBS):
         runs.append(_deck_as(corner, "isf", name, isf.deck_values(point, times, amount, f"{name}.txt")))
     low_span = {f"F_{key}": value for key, value in _span(OFFSET_HZ).items()}
     runs.append(_deck_as(corner, "noise_low", "noise_low", dict(base, **low_span)))
+    runs.append(_deck_as(corner, "cm_flicker", "cm_flicker",
+                         dict(base, **low_span, PGATE_CORE=core), macro=False))
     spice.run_all(corner, runs, jobs)
-    _check_operating_point(corner, ["noise_low"])
+    _check_operating_point(corner, ["noise_low", "cm_flicker"])
     _elapsed("ISF and low-frequency runs", start)
 
     # quasi-static noise at evenly spaced phases of the cycle before the first step
@@ -215,8 +250,9 @@ def _groups(phases, jobs):
     return np.array_split(np.arange(phases), max(1, jobs))
 
 
-def analyse(corner, point, phases=PHASES, jobs=JOBS):
-    """Figures from the files that simulate() left in the run folder."""
+def analyse(corner, point, pairs, phases=PHASES, jobs=JOBS):
+    """Figures from the files that simulate() left in the run folder. pairs holds the
+    instance names of the core's nfet and pfet pair devices."""
     f0, fm = point["f_hz"], OFFSET_HZ
     kelvin = corner.temp + 273.15
     q_max = point["c_diff_f"] * point["amp_vpk"]
@@ -242,18 +278,26 @@ def analyse(corner, point, phases=PHASES, jobs=JOBS):
     var = gate_noise(os.path.join(corner.folder, "noise_low_var.txt"), fm)
     core = gate_noise(os.path.join(corner.folder, "noise_low_core.txt"), fm)
 
+    # each pair's flicker, referred to a common shift of its gates
+    s_nfet = pair_flicker(os.path.join(corner.folder, "cm_flicker_n.txt"), fm, pairs["nfet"])
+    s_pfet = pair_flicker(os.path.join(corner.folder, "cm_flicker_p.txt"), fm, pairs["pfet"])
+
     # Every MOSFET's 1/f generator, each finger on its own, is an independent source.
     h_x = h(_phases(phases))
     kvco, k_bias = point["kvco_hz_per_v"], point["k_bias_hz_per_v"]
+    cm_nfet = low_frequency(k_bias, s_nfet, fm)
+    cm_pfet = low_frequency(point["k_pgate_hz_per_v"], s_pfet, fm)
     terms = {
         "tank_device": white_isf(h_x, s_white, fm),
         "flicker": flicker_isf(h_x, flicker, fm),
         "rv": low_frequency(kvco, _group(var, "xvar"), fm),
         "vvar": low_frequency(kvco, _group(var, "xvref"), fm),
         "bias": low_frequency(k_bias, _total(core), fm),
+        "cm_flicker": cm_nfet + cm_pfet,
     }
     varactor_total = low_frequency(kvco, _total(var), fm)
-    total = terms["tank_device"] + terms["flicker"] + varactor_total + terms["bias"]
+    total = (terms["tank_device"] + terms["flicker"] + varactor_total + terms["bias"]
+             + terms["cm_flicker"])
 
     rp = 1 / point["g_tank_s"]
     noise_factor = float(np.mean(s_white)) / (4 * BOLTZMANN * kelvin / rp)
@@ -261,6 +305,8 @@ def analyse(corner, point, phases=PHASES, jobs=JOBS):
     figures.update({
         "pn_1mhz_dbc": dbc(total),
         "pn_varactor_dbc": dbc(varactor_total),
+        "pn_cm_flicker_nfet_dbc": dbc(cm_nfet),
+        "pn_cm_flicker_pfet_dbc": dbc(cm_pfet),
         "leeson_dbc": dbc(leeson(f0, fm, point["q_tank"], rp, point["amp_vpk"], noise_factor,
                                  kelvin)),
         "noise_factor": noise_factor,
@@ -272,17 +318,19 @@ def analyse(corner, point, phases=PHASES, jobs=JOBS):
         "isf_resolution": resolution,
         "gate_noise_var_nv": math.sqrt(_total(var)) * 1e9,
         "gate_noise_core_nv": math.sqrt(_total(core)) * 1e9,
+        "flicker_nfet_pair_nv": math.sqrt(s_nfet) * 1e9,
+        "flicker_pfet_pair_nv": math.sqrt(s_pfet) * 1e9,
     })
     return figures
 
 
-def estimate(corner, point, phases=PHASES, jobs=JOBS):
+def estimate(corner, point, core, pairs, phases=PHASES, jobs=JOBS):
     """Phase-noise figures in dBc/Hz at 1 MHz for one operating point, as an estimate from
     .noise runs. point holds band, vtune, code, f_hz, amp_vpk (differential peak), c_diff_f,
-    g_tank_s, q_tank, kvco_hz_per_v and k_bias_hz_per_v."""
+    g_tank_s, q_tank, kvco_hz_per_v, k_bias_hz_per_v and k_pgate_hz_per_v."""
     start = spice.Clock()
-    simulate(corner, point, phases, jobs)
-    figures = analyse(corner, point, phases, jobs)
+    simulate(corner, point, core, phases, jobs)
+    figures = analyse(corner, point, pairs, phases, jobs)
     _elapsed("estimate", start)
     print("noise: the phase-noise figures are an estimate from .noise runs, weighted by the ISF "
           "of a transient run", file=sys.stderr)

@@ -1,4 +1,6 @@
 """Tank model: oscillation frequency and amplitude from the blocks' differential admittance."""
+import copy
+
 import numpy as np
 from scipy.interpolate import CubicSpline, RectBivariateSpline
 from scipy.optimize import brentq, least_squares
@@ -8,6 +10,9 @@ UNITS = 7
 VTUNE_POINTS = (0.2, 0.85, 1.5)
 VTUNE_RANGE = (0.2, 1.5)
 DV_KVCO = 0.02
+# DC shift of the (nfet, pfet) gates of the core, none
+NOMINAL = (0.0, 0.0)
+NFET, PFET = 0, 1
 
 
 class ModelError(Exception):
@@ -109,7 +114,7 @@ class Model:
                  amplitude_range):
         self.inductor = inductor
         self.fixed = fixed
-        self.cores = cores              # {(code, vbn offset): Core}
+        self.cores = cores              # {(code, vbn shift, pfet gate shift): Core}
         self.varactor = varactor
         self.bank_on = bank_on          # one unit
         self.bank_off = bank_off
@@ -121,11 +126,14 @@ class Model:
     @classmethod
     def from_blocks(cls, blocks, plan, f_drive):
         cores = {}
-        for k, code in enumerate(plan.code_bands):
+        for k, code in enumerate(plan.core_codes):
             third = {name: blocks[f"core_{name}"][k] for name in ("i3", "m1", "m3")}
             for m, offset in enumerate(plan.offsets):
-                cores[(code, offset)] = Core(plan.core_amplitudes, blocks["core"][k, m], f_drive,
-                                             **third)
+                cores[(code, offset, 0.0)] = Core(plan.core_amplitudes, blocks["core"][k, m],
+                                                  f_drive, **third)
+            for m, pgate in enumerate(plan.pgates):
+                cores[(code, 0.0, pgate)] = Core(plan.core_amplitudes,
+                                                 blocks["core_pgate"][k, m], f_drive, **third)
         amplitudes = [plan.core_amplitudes, plan.var_amplitudes, plan.tank_amplitudes]
         span = (max(a[0] for a in amplitudes), min(a[-1] for a in amplitudes))
         return cls(inductor=Linear(blocks["ac_f"], blocks["inductor"]),
@@ -148,13 +156,23 @@ class Model:
         return (self.inductor(f) + self.fixed(f) + self.varactor(f, vtune, amplitude)
                 + self.bank(f, band, amplitude) + self.buffer(f, amplitude))
 
-    def core(self, band, offset=0.0):
-        return self.cores[(self.codes[band], offset)]
+    def core(self, band, gates=NOMINAL):
+        key = (self.codes[band],) + tuple(gates)
+        if key not in self.cores:
+            raise ModelError(f"band {band}: no core runs at code {key[0]} with gate shifts "
+                             f"{key[1]}, {key[2]} V")
+        return self.cores[key]
 
-    def third_harmonic(self, f, band, vtune, amplitude, offset=0.0):
+    def at_code(self, code):
+        """The same tank with every band at one bias code."""
+        model = copy.copy(self)
+        model.codes = [code] * BANDS
+        return model
+
+    def third_harmonic(self, f, band, vtune, amplitude, gates=NOMINAL):
         """Third-harmonic tank voltage x + j y, fundamental real, from the balance at 3 f:
         Y_tank(3 f) V3 + I3(A) + m3(A) (x, y) = 0."""
-        core = self.core(band, offset)
+        core = self.core(band, gates)
         if not core.harmonic:
             return 0j
         # m3 holds the core's whole response to V3, so only the rest of the tank is added
@@ -166,54 +184,54 @@ class Model:
         x, y = np.linalg.solve(matrix, [-i3.real, -i3.imag])
         return x + 1j * y
 
-    def current(self, f, band, vtune, amplitude, offset=0.0):
+    def current(self, f, band, vtune, amplitude, gates=NOMINAL):
         """Fundamental current into the whole tank, I1 = Y_d A + m1 (x, y)."""
-        core = self.core(band, offset)
+        core = self.core(band, gates)
         i1 = (self.tank(f, band, vtune, amplitude) + core(f, amplitude)) * amplitude
-        v3 = self.third_harmonic(f, band, vtune, amplitude, offset)
+        v3 = self.third_harmonic(f, band, vtune, amplitude, gates)
         if v3:
             m1 = core.m1(amplitude)
             i1 += m1[0] * v3.real + m1[1] * v3.imag
         return i1
 
-    def admittance(self, f, band, vtune, amplitude, offset=0.0):
-        return self.current(f, band, vtune, amplitude, offset) / amplitude
+    def admittance(self, f, band, vtune, amplitude, gates=NOMINAL):
+        return self.current(f, band, vtune, amplitude, gates) / amplitude
 
-    def peak(self, f, band, vtune, amplitude, offset=0.0):
+    def peak(self, f, band, vtune, amplitude, gates=NOMINAL):
         """Half the peak-to-peak differential voltage, as the oscillator benches measure it."""
-        v3 = self.third_harmonic(f, band, vtune, amplitude, offset)
+        v3 = self.third_harmonic(f, band, vtune, amplitude, gates)
         phase = np.linspace(0, 2 * np.pi, 721)
         wave = amplitude * np.cos(phase) + np.real(v3 * np.exp(3j * phase))
         return (wave.max() - wave.min()) / 2
 
     # oscillation
 
-    def frequency_at(self, band, vtune, amplitude, offset=0.0):
+    def frequency_at(self, band, vtune, amplitude, gates=NOMINAL):
         """f where Im Y_d = 0 at a given amplitude."""
         def susceptance(f):
-            return self.admittance(f, band, vtune, amplitude, offset).imag
+            return self.admittance(f, band, vtune, amplitude, gates).imag
         low, high = self.inductor.span
-        if self.core(band, offset).harmonic:
+        if self.core(band, gates).harmonic:
             high /= 3
         if susceptance(low) * susceptance(high) > 0:
             raise ModelError(f"band {band}, vtune {vtune:.3f} V: no resonance between "
                              f"{low / 1e9:.2f} and {high / 1e9:.2f} GHz")
         return brentq(susceptance, low, high, xtol=1.0, rtol=1e-12)
 
-    def solve(self, band, vtune, offset=0.0):
+    def solve(self, band, vtune, gates=NOMINAL):
         """Frequency and fundamental amplitude where Y_d = 0."""
         def conductance(amplitude):
-            f = self.frequency_at(band, vtune, amplitude, offset)
-            return self.admittance(f, band, vtune, amplitude, offset).real
+            f = self.frequency_at(band, vtune, amplitude, gates)
+            return self.admittance(f, band, vtune, amplitude, gates).real
         low, high = self.amplitude_range
         if conductance(low) * conductance(high) > 0:
             raise ModelError(f"band {band}, vtune {vtune:.3f} V: the core's G does not balance "
                              f"the tank loss between {low} and {high} V")
         amplitude = brentq(conductance, low, high, xtol=1e-6)
-        return self.frequency_at(band, vtune, amplitude, offset), amplitude
+        return self.frequency_at(band, vtune, amplitude, gates), amplitude
 
-    def frequency(self, band, vtune, offset=0.0):
-        return self.solve(band, vtune, offset)[0]
+    def frequency(self, band, vtune, gates=NOMINAL):
+        return self.solve(band, vtune, gates)[0]
 
     # operating point and its slopes
 
@@ -222,13 +240,23 @@ class Model:
         high = min(VTUNE_RANGE[1], vtune + DV_KVCO)
         return (self.frequency(band, high) - self.frequency(band, low)) / (high - low)
 
+    def gate_slope(self, band, vtune, pair):
+        """df / dV for a common DC shift on the gates of one pair (NFET through vbn, PFET in
+        series with its cross-coupled gates), from the core runs with that shift."""
+        def gates(volts):
+            return (volts, 0.0) if pair == NFET else (0.0, volts)
+        shifts = sorted(key[1 + pair] for key in self.cores
+                        if key[0] == self.codes[band] and gates(key[1 + pair]) == key[1:])
+        if len(shifts) < 2:
+            raise ModelError(f"code {self.codes[band]}: no core runs with a shift on the "
+                             f"{('nfet', 'pfet')[pair]} gates")
+        low, high = shifts[0], shifts[-1]
+        return ((self.frequency(band, vtune, gates(high)) - self.frequency(band, vtune, gates(low)))
+                / (high - low))
+
     def k_bias(self, band, vtune):
-        """df / d vbn from the core runs with the bench offset on vbn."""
-        offsets = sorted(offset for code, offset in self.cores if code == self.codes[band])
-        if len(offsets) < 2:
-            raise ModelError(f"code {self.codes[band]}: no core runs with an offset on vbn")
-        low, high = offsets[0], offsets[-1]
-        return (self.frequency(band, vtune, high) - self.frequency(band, vtune, low)) / (high - low)
+        """df / d vbn."""
+        return self.gate_slope(band, vtune, NFET)
 
     def tune_to(self, band, f_target):
         """vtune for f_target in a band, or None when the band does not reach it."""
@@ -266,4 +294,5 @@ class Model:
             "q_tank": w * c_diff / g_tank,
             "kvco_hz_per_v": self.kvco(band, vtune),
             "k_bias_hz_per_v": self.k_bias(band, vtune),
+            "k_pgate_hz_per_v": self.gate_slope(band, vtune, PFET),
         }

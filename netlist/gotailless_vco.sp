@@ -8,7 +8,7 @@ Xvar tankp tankn vtune vvar vss vco_varactor
 Xbank tankp tankn band0 band1 band2 en vdd vss vco_bank
 Xbuf tankp tankn en outp outn vdd vss vco_buffer
 
-* centring capacitance, 0.75 pF a side
+* centring capacitance, 0.71 pF a side
 * With every drawn leaf extracted, band 0 at vtune 1.5 V and band 7 at 0.2 V run at 2.662 and
 * 2.197 GHz at tt, and keep 35 MHz above 2.52 GHz (ff_cold_1v89) and 42 MHz below 2.36 GHz
 * (ss_cold_rc_low) over the three corners and five crossings.

@@ -147,3 +147,44 @@ def test_gate_noise_wrong_frequency(tmp_path):
 def test_phase_noise_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         noise.phase_noise([(str(tmp_path / "noise_phase0"), 2)], F0, FM)
+
+
+# core pair flicker, referred to a common shift of the pair's gates
+
+PAIR = ["onoise.m.xcore.x0.msky130_fd_pr__nfet_01v8.1overf",
+        "onoise.m.xcore.x2.msky130_fd_pr__nfet_01v8.1overf",
+        "onoise.m.xcore.x1.msky130_fd_pr__pfet_01v8.1overf",
+        "onoise.m.xcore.x0.msky130_fd_pr__nfet_01v8.id"]
+
+
+def pair_file(path, gain=0.8, each=12e-9, other=5e-9):
+    """Two nfet fingers of each nV at the output, a pfet finger and a thermal generator."""
+    output = math.sqrt(2 * each ** 2 + other ** 2 + 4e-18)
+    header = ["frequency", "frequency", "inoise_spectrum"] + PAIR + ["onoise_spectrum"]
+    rows = [[f, f, output / gain, each, each, other, 2e-9, output] for f in (0.99e6, 1e6, 1.01e6)]
+    text = " " + " ".join(header) + "\n"
+    text += "".join(" " + " ".join(f"{value:.8e}" for value in row) + "\n" for row in rows)
+    path.write_text(text)
+    return str(path)
+
+
+# two fingers of 12 nV at the output over a gain of 0.8: 2 * (12e-9 / 0.8)^2 = 4.5e-16 V^2/Hz
+def test_pair_flicker_is_referred_through_the_gain(tmp_path):
+    density = noise.pair_flicker(pair_file(tmp_path / "cm_flicker_n.txt"), FM, ["X0", "X2"])
+    assert density == pytest.approx(4.5e-16, rel=1e-6)
+
+
+# nfet pair with 20 MHz/V on 15 nV/rtHz:
+#   (2e7)^2 * 2.25e-16 / (2 * (1e6)^2) = 4.5e-14, or -133.47 dBc/Hz
+def test_pair_flicker_term():
+    assert noise.dbc(noise.low_frequency(20e6, 15e-9 ** 2, FM)) == pytest.approx(-133.47, abs=0.01)
+
+
+def test_pair_flicker_needs_every_device(tmp_path):
+    with pytest.raises(MeasureError, match="x5"):
+        noise.pair_flicker(pair_file(tmp_path / "cm_flicker_n.txt"), FM, ["X0", "X5"])
+
+
+def test_pair_flicker_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        noise.pair_flicker(str(tmp_path / "cm_flicker_p.txt"), FM, ["X1"])

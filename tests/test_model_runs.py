@@ -11,7 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model.blocks import (F_DRIVE, MeasureError, Plan, Runs, drive_admittance,  # noqa: E402
                           read_blocks, third_harmonic)
+from model.bench import core_pairs, pgate_core  # noqa: E402
 from model.oscillator import read_oscillation  # noqa: E402
+from model.spice import RunError  # noqa: E402
 
 STEP = 5e-12
 W = 2 * math.pi * F_DRIVE
@@ -46,13 +48,15 @@ CORE = -2e-3 + 1j * W * 90e-15
 def block_set(folder, plan):
     """Every drive run and the .ac file of one corner, each block a plain capacitor."""
     runs = Runs(str(folder))
-    for band in plan.code_bands.values():
+    for code in plan.core_codes:
         for amplitude in plan.core_amplitudes:
             for offset in plan.offsets:
-                drive(runs.core(band, offset, amplitude), CORE, amplitude)
+                drive(runs.core(code, offset, 0.0, amplitude), CORE, amplitude)
+            for pgate in plan.pgates:
+                drive(runs.core(code, 0.0, pgate, amplitude), CORE + pgate * 1e-3, amplitude)
             for phase in plan.phases:
-                drive(runs.core(band, 0.0, amplitude, phase), CORE, amplitude, third=plan.third,
-                      phase=phase)
+                drive(runs.core(code, 0.0, 0.0, amplitude, phase), CORE, amplitude,
+                      third=plan.third, phase=phase)
     for vtune in plan.vtune:
         for amplitude in plan.var_amplitudes:
             drive(runs.varactor(vtune, amplitude), 1j * W * (150e-15 - 50e-15 * vtune), amplitude)
@@ -97,15 +101,19 @@ def test_unsettled_drive_run_fails(tmp_path):
 def test_complete_set_reads(blocks):
     plan, runs = blocks
     table = read_blocks(runs, plan)
-    assert table["core"].shape == (len(plan.code_bands), len(plan.offsets),
-                                   len(plan.core_amplitudes))
+    shape = (len(plan.core_codes), len(plan.offsets), len(plan.core_amplitudes))
+    assert table["core"].shape == shape
+    assert table["core_pgate"].shape == shape
+    # the pfet runs carry 1 mS more conductance for each volt of shift
+    shift = table["core_pgate"][0, -1, 0] - table["core_pgate"][0, 0, 0]
+    assert shift.real == pytest.approx(1e-3 * (plan.pgates[-1] - plan.pgates[0]), rel=1e-3)
     assert table["bank_on"][0].imag / W == pytest.approx(52e-15, rel=1e-4)
     assert table["bank_off"][0].imag / W == pytest.approx(10e-15, rel=1e-4)
 
 
 def test_linear_core_has_no_third_harmonic_cross_term(blocks):
     plan, runs = blocks
-    i3, m1, m3 = third_harmonic(runs, 0, 1.6, plan.phases)
+    i3, m1, m3 = third_harmonic(runs, plan.core_codes[0], 1.6, plan.phases)
     y3 = CORE.real + 3j * CORE.imag
     assert abs(i3) < 1e-9
     assert np.abs(m1).max() < 1e-9
@@ -114,10 +122,25 @@ def test_linear_core_has_no_third_harmonic_cross_term(blocks):
 
 def test_missing_third_harmonic_run_fails(blocks):
     plan, runs = blocks
-    path = runs.core(5, 0.0, plan.core_amplitudes[3], plan.phases[1])
+    path = runs.core(plan.core_codes[-1], 0.0, 0.0, plan.core_amplitudes[3], plan.phases[1])
     os.remove(path)
     with pytest.raises(MeasureError, match=os.path.basename(path)):
         read_blocks(runs, plan)
+
+
+def test_missing_pfet_shift_run_fails(blocks):
+    plan, runs = blocks
+    path = runs.core(plan.core_codes[0], 0.0, plan.pgates[0], plan.core_amplitudes[-1])
+    os.remove(path)
+    with pytest.raises(MeasureError, match=os.path.basename(path)):
+        read_blocks(runs, plan)
+
+
+def test_plan_without_shifts_reads_the_nominal_core(tmp_path):
+    plan = Plan(core_codes=(2, 6), shifts=(0.0,))
+    table = read_blocks(block_set(tmp_path, plan), plan)
+    assert table["core"].shape == (2, 1, len(plan.core_amplitudes))
+    assert table["core"][1, 0, 2].real == pytest.approx(CORE.real, rel=1e-4)
 
 
 def test_missing_block_run_fails(blocks):
@@ -163,7 +186,7 @@ def bench(folder):
 
 def test_bench_exits_on_missing_file(blocks, tmp_path):
     plan, runs = blocks
-    path = runs.core(0, plan.offsets[0], plan.core_amplitudes[0])
+    path = runs.core(plan.core_codes[0], plan.offsets[0], 0.0, plan.core_amplitudes[0])
     os.remove(path)
     result = bench(tmp_path)
     assert result.returncode != 0
@@ -174,10 +197,49 @@ def test_bench_exits_on_missing_file(blocks, tmp_path):
 
 def test_bench_exits_on_garbled_file(blocks, tmp_path):
     plan, runs = blocks
-    path = runs.core(5, plan.offsets[-1], plan.core_amplitudes[2])
+    path = runs.core(plan.core_codes[-1], plan.offsets[-1], 0.0, plan.core_amplitudes[2])
     with open(path, "w") as handle:
         handle.write("time vd id\n0 1 2\n1e-12 nan 3\n2e-12 1 2\n")
     result = bench(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert os.path.basename(path) in result.stderr
+
+
+# the core's pairs, as the schematic and an extraction name them
+
+def test_core_pairs_of_the_schematic():
+    pairs = core_pairs(os.path.join(ROOT, "netlist", "vco_core.sp"))
+    assert pairs == {"nfet": ["XMN1", "XMN2"], "pfet": ["XMP1", "XMP2"]}
+
+
+EXTRACTED = """* extracted
+.subckt vco_core tankp tankn vbn en vdd vss
+X0 vss gatep tankp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X1 tankn tankp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+X2 vdd tankn tankp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+X3 tankn gaten vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+X6 vss enb vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X7 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X8 tankn gatep sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+.ends
+"""
+
+
+def test_core_pairs_of_an_extraction(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    assert core_pairs(str(path)) == {"nfet": ["X0", "X3"], "pfet": ["X1", "X2"]}
+    text = pgate_core(str(path))
+    assert "X1 tankn pgatep vdd vdd" in text
+    assert "X2 vdd pgaten tankp vdd" in text
+    assert "X7 enb en vdd vdd" in text
+
+
+def test_core_without_a_pfet_pair_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED.replace("pfet", "nfet"))
+    with pytest.raises(RunError, match="pfet"):
+        core_pairs(str(path))

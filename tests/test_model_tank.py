@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model.tank import Block, Core, Linear, Model, ModelError, Varactor  # noqa: E402
+from model.tank import NFET, PFET, Block, Core, Linear, Model, ModelError, Varactor  # noqa: E402
 
 F_DRIVE = 2.44e9
 L = 5e-9
@@ -29,7 +29,7 @@ def ideal_model(var_c=lambda vtune: 0.0 * vtune, unit_on=0.0, unit_off=0.0, core
     zero = np.zeros(len(AMPLITUDES), complex)
     var = np.array([[1j * W_DRIVE * var_c(vtune)] * len(AMPLITUDES) for vtune in VTUNE])
     if cores is None:
-        cores = {(3, 0.0): Block(AMPLITUDES, core_admittance(), F_DRIVE)}
+        cores = {(3, 0.0, 0.0): Block(AMPLITUDES, core_admittance(), F_DRIVE)}
     return Model(inductor=Linear(FREQUENCIES, 1 / (1j * w * L)),
                  fixed=Linear(FREQUENCIES, G_TANK + 1j * w * C_FIXED),
                  cores=cores,
@@ -79,10 +79,41 @@ def test_k_bias_from_the_offset_runs():
     assert model.k_bias(0, 0.85) == pytest.approx(expected, rel=2e-3)
 
 
-def offset_cores():
-    """Cores whose capacitance falls by 1 fF for each mV on vbn."""
-    return {(3, offset): Block(AMPLITUDES, core_admittance(capacitance=-offset * 1e-12), F_DRIVE)
-            for offset in (-0.02, 0.0, 0.02)}
+def offset_cores(nfet=1e-12, pfet=0.0):
+    """Cores whose capacitance falls by nfet (F/V) for a shift on vbn and by pfet for one on
+    the pfet gates."""
+    cores = {}
+    for shift in (-0.02, 0.0, 0.02):
+        cores[(3, shift, 0.0)] = Block(AMPLITUDES, core_admittance(capacitance=-shift * nfet),
+                                       F_DRIVE)
+        cores[(3, 0.0, shift)] = Block(AMPLITUDES, core_admittance(capacitance=-shift * pfet),
+                                       F_DRIVE)
+    return cores
+
+
+def test_each_pair_takes_its_own_shift_runs():
+    model = ideal_model(cores=offset_cores(nfet=1e-12, pfet=-3e-12))
+    for pair, slope in ((NFET, 1e-12), (PFET, -3e-12)):
+        step = 0.02 * slope
+        expected = (resonance(C_FIXED - step) - resonance(C_FIXED + step)) / 0.04
+        assert model.gate_slope(0, 0.85, pair) == pytest.approx(expected, rel=1e-6)
+
+
+def test_missing_shift_is_an_error():
+    with pytest.raises(ModelError, match="code 3 with gate shifts 0.0, 0.05"):
+        ideal_model(cores=offset_cores()).frequency(0, 0.85, (0.0, 0.05))
+
+
+def test_at_code_moves_every_band_and_leaves_the_model():
+    cores = {(3, 0.0, 0.0): Block(AMPLITUDES, core_admittance(), F_DRIVE),
+             (5, 0.0, 0.0): Block(AMPLITUDES, core_admittance(g0=-4.4e-3), F_DRIVE)}
+    model = ideal_model(cores=cores)
+    other = model.at_code(5)
+    assert other.codes == [5] * 8
+    assert model.codes == [3] * 8
+    # -4.4 mS + 1.5 mS/V A + 1.4 mS = 0
+    assert other.solve(6, 0.85)[1] == pytest.approx((4.4e-3 - G_TANK) / 1.5e-3, rel=1e-6)
+    assert model.solve(6, 0.85)[1] == pytest.approx((4.0e-3 - G_TANK) / 1.5e-3, rel=1e-6)
 
 
 def test_operating_point_picks_the_band_nearest_mid_range():
@@ -96,15 +127,24 @@ def test_operating_point_picks_the_band_nearest_mid_range():
     c = C_FIXED + 150e-15 - 40e-15 * 0.8 + 4 * 50e-15 + 3 * 10e-15
     assert point["c_diff_f"] == pytest.approx(c, rel=1e-4)
     assert point["q_tank"] == pytest.approx(2 * math.pi * target * c / G_TANK, rel=1e-4)
+    assert point["k_bias_hz_per_v"] > 0
+    assert point["k_pgate_hz_per_v"] == pytest.approx(0, abs=1e-3)
 
 
 def test_k_bias_needs_the_offset_runs():
-    with pytest.raises(ModelError):
+    with pytest.raises(ModelError, match="nfet"):
         ideal_model().k_bias(0, 0.85)
 
 
+def test_k_pgate_needs_the_pfet_runs():
+    cores = {(3, shift, 0.0): Block(AMPLITUDES, core_admittance(), F_DRIVE)
+             for shift in (-0.02, 0.0, 0.02)}
+    with pytest.raises(ModelError, match="pfet"):
+        ideal_model(cores=cores).gate_slope(0, 0.85, PFET)
+
+
 def test_core_that_never_balances_fails():
-    cores = {(3, 0.0): Block(AMPLITUDES, core_admittance(g0=-1.0e-3), F_DRIVE)}
+    cores = {(3, 0.0, 0.0): Block(AMPLITUDES, core_admittance(g0=-1.0e-3), F_DRIVE)}
     with pytest.raises(ModelError):
         ideal_model(cores=cores).solve(0, 0.85)
 
@@ -116,8 +156,8 @@ def test_unreachable_frequency_fails():
 
 def harmonic_core(i3, m1, m3):
     count = len(AMPLITUDES)
-    return {(3, 0.0): Core(AMPLITUDES, core_admittance(), F_DRIVE, i3=np.full(count, i3),
-                           m1=np.tile(m1, (count, 1)), m3=np.tile(m3, (count, 1)))}
+    return {(3, 0.0, 0.0): Core(AMPLITUDES, core_admittance(), F_DRIVE, i3=np.full(count, i3),
+                                m1=np.tile(m1, (count, 1)), m3=np.tile(m3, (count, 1)))}
 
 
 def test_third_harmonic_balances_at_three_f():

@@ -41,7 +41,7 @@ Each side has six pfet_01v8 devices (W = 14, L = 0.5, nf = 7) with source, drain
 | C_v | cap_mim_m3_1 22.8 x 22.8, 1.05 pF | 3.07 times the accumulated 343 fF a side |
 | R_v | res_high_po 0.35 x 9, 10 kohm | under 5% of Rp seen at the tank |
 | vco_vref | 3 upper and 7 lower units of about 1 kohm, nfet foot switch on en, 1 pF filter | vvar = 0.687 vdd, 2.1 kohm Thevenin |
-| Centring MIM | 19.2 x 19.2, 0.75 pF a side | puts the tt range at 2.177 to 2.694 GHz with the core and varactor extracted (tune at tt) |
+| Centring MIM | 18.65 x 18.65, 0.71 pF a side | puts the tt range at 2.197 to 2.662 GHz with every drawn leaf extracted (tune at tt) |
 
 The quasi-static C-V of one device (char.py cv, gate ramped against the well) shows the accumulation and inversion edges that the AC coupling keeps apart.
 
@@ -195,9 +195,39 @@ Extraction adds about 30 fF a side at both ends of vtune. Each gate node carries
 
 The chain bench at tt, with both the core and the varactor extracted through a copy of signoff/vco.toml in build/ (parasitics "c"), gives 2.3995 GHz and 1.6751 Vpk. The same bench with only the core extracted, run on the same netlists, gives 2.4217 GHz and 1.6764 Vpk, so the varactor's wiring costs 22 MHz. The stress bench at tt with the same copy resolves its probes on xvco.xvar.gatep and xvco.xvar.gaten, and gives a varactor peak of 1.880 V. The other benches were not run on the extracted varactor.
 
-## Drawn blocks in the macro benches
+## Reference, DAC and buffer layouts
 
-signoff/vco.toml gives the core and the varactor pair their layout, so every macro bench simulates them from their C-only extraction. The bank stays a schematic there. The tune, startup and stress benches probe its switch terminals as v(xvco.xbank.xu0.a), and with the bank extracted that net is named xvco.xbank.xu0_a and signoff sim leaves the probe as written, so those benches stop. Until that is resolved the macro carries the bank's extracted tank wiring as a fixed load (47 fF from each tank node to ground and 16 fF between them, from signoff/tank.toml), and the drawn bank is judged alone in signoff/tank.toml. The load leaves out the extra wiring on the switch terminals, which lowers the bank step from 43.1 to 38.0 fF at tt (bank_ac). With these loads the centring MIM was re-sized (see the design failures below), and the rows of the README's results table come from that configuration.
+The three small leaves are drawn by layout/vref.py, layout/bias_dac.py and layout/buffer.py, which `make layout` calls through layout/draw.py. Each has one row of its own in signoff/tank.toml, on its C-only extraction.
+
+vco_vref (27.07 x 33.27 um) is one row of ten res_high_po units of W = 1.41 um with a dummy at each end. The three upper units (L = 3.4 um) sit among the seven lower ones (L = 3.1 um) in the order b a b b a b b b a b, which puts their centroids at 4.33 and 4.57 against the row's 4.5, as close as three among ten can get. The series joints run on two m2 tracks over the heads. The foot switch lies below the grounded end of the row, and the 22 x 22 um filter MIM below the vvar end. The bench (vref_ratio) raises en at 5 ns and reads vvar over vdd once it has settled.
+
+vco_bias_dac (110.00 x 23.34 um) holds the 43 units of the string (17 upper, 12 fixed lower, and 8, 4 and 2 switched) in two rows of one orientation with a dummy at each end of each row, all res_high_po 2.85 x 1.0 um. The switched segments are adjacent at the grounded end of the lower row, smallest at the bottom where its switch has the most gate drive. The three code switches and their inverters sit in a strip under the rows, the W = 30 header is turned into the room left of the upper row, and the vbn filter MIM stands at the right end. The bench (dac_codes) steps through the eight codes from the disabled string.
+
+vco_buffer (19.26 x 24.46 um) is drawn as two halves mirrored about the tank axis, with its tank buses in line with the core's (2 um wide, 2.5 um either side of the axis). In each half the series and shunt MIMs share one met3 bottom plate, which is the stage's gate, and the folded 56 kohm R_b and the stage's gate line meet on a tee under it. The load resistor stands above the stage. The reference resistor lies on the axis between the two R_b under one implant, with the bias and enable rows above it. The bench (buffer_out) drives the tank ports with a 1.6 V differential 2.44 GHz sine through 350 ohm a side, half the tank's Rp, and the outputs drive the CML divider.
+
+| Block | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+@@LEAF_ROWS@@
+
+| Block | Area | Wiring capacitance | Run |
+|---|---|---|---|
+@@LEAF_AREAS@@
+
+## Every leaf in the macro benches
+
+signoff/vco.toml gives all six drawn leaves their layout (core, varactor pair, bank, vvar reference, bias DAC and buffer), so every macro bench and the model bench simulate them from their C-only extraction. Only the inductor, a lumped model that is not drawn, stays a schematic. signoff therefore ends each run with "Schematic of vco_inductor" and labels every row "on the schematic". Each drawn leaf has lost its estimated wire loads in the macro netlist. What stays there is the estimate for the top-level tank buses and outputs (30 fF a tank node, 10 fF an output), which waits for the drawn macro.
+
+The benches measure the switch terminals of bank units 0 and 3, the first units of band0 and band2, so one is on while the other is off. They used to probe one level into the bank unit, as v(xvco.xbank.xu0.a). With the bank extracted that net is named xvco.xbank.xu0_a, signoff sim passed the probe on as written, and the tune, startup and stress benches stopped on an unknown vector. vco_bank now brings every unit's terminals up as its own nets a0 to a6 and b0 to b6, named in the schematic and as text on the drawing, and the benches probe v(xvco.xbank.a0) and so on, which resolves on both. The names also let netgen tell the units of one band apart. The tune, startup and stress decks share one probe list (bench/probe_save.sp and bench/probe_vectors.sp).
+
+The bank unit's bias-select nfet (XMg) tied an on unit's bias node to ground, which the on-state pull-downs already do at the terminals through the 80 kohm resistors. We removed it. The stress rows and the bank rows hold without it (figures in the README). bench/char/kick_noise.sp no longer repeats the centring MIM and the wire loads by hand, it takes them from the macro netlist.
+
+With every leaf extracted, the bank's switch-terminal wiring enters the macro benches for the first time, about 36 fF differential in band 0 where every unit is off, and the top of the range fell by about 66 MHz. We trimmed the centring MIMs from 19.2 to 18.65 um (see the design failures below). The two ends of the range, with margin to the specification's 2.36 and 2.52 GHz:
+
+| Corner | Band 7 at vtune 0.2 V | Margin | Band 0 at vtune 1.5 V | Margin | Run |
+|---|---|---|---|---|---|
+@@ENDS_ROWS@@
+
+The startup bench seeds the tank with a held random current (trrandom) whose hold time is now 100 ps. At 50 ps the eight bands took 1.31 times the CPU at tt (startup at tt, both runs here), and t90 moved by under 1 ns. The crossing runs below were made with the 50 ps hold.
 
 ## Model
 
