@@ -25,7 +25,9 @@ foreach band 0 7
     alterparam point = $point
     reset
     save xvco.tankp xvco.tankn vtune
-    tran 5p 40n 20n
+    * the tune bench's window and step, which move every frequency by the same 0.08 %
+    tran 8p 30n 19n
+    linearize
     let vtank = v(xvco.tankp) - v(xvco.tankn)
     wrdata kvco_b{$band}_v{$point}.txt vtank vtune
     destroy all

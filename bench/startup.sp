@@ -33,7 +33,10 @@ set wr_singlescale
 set wr_vecnames
 .include probe_save.sp
 save en
-tran 10p 300n
+* 200 ns leaves 120 ns after the slowest t90. The 300 ns runs of every band at the three
+* corners, cut at 200 ns, gave the same t90 and final amplitude within 0.03 % and the envelope
+* deviation within 0.35 points.
+tran 10p 200n
 linearize
 .include probe_vectors.sp
 wrdata startup.txt vtank en $probes

@@ -25,10 +25,12 @@ foreach band 0 1 2 3 4 5 6 7
     alterparam point = $point
     reset
     .include probe_save.sp
-    * 30 ns a point with the last 11 ns kept (23 cycles at 2.08 GHz), at a 5 ps step. Against
-    * 40 ns at 4 ps the frequencies moved by 0.016 to 0.028 % and the amplitudes and device
-    * peaks by under 0.02 % (tune at tt, every band and point).
-    tran 5p 30n 19n
+    * 30 ns a point with the last 11 ns kept (23 cycles at 2.08 GHz), at an 8 ps step. Against
+    * 5 ps the frequencies read 0.08 % lower and the amplitudes moved by under 0.01 % (bands 0
+    * and 1 at tt) for about 0.7 of the CPU time. 5 ps read 0.016 to 0.028 % under 40 ns at 4 ps.
+    * The last point comes out twice, which linearize removes.
+    tran 8p 30n 19n
+    linearize
     .include probe_vectors.sp
     let vout = v(outp) - v(outn)
     wrdata tune_b{$band}_v{$point}.txt vtank vout $probes

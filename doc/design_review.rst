@@ -21,7 +21,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - A 60 ns bench from en low ends before ss_cold settles
      - Benches start from the operating point with a kick, startup runs 300 ns
-     - chain, tune, idd and pushing start from the operating point, startup runs 300 ns from en low (built)
+     - chain, tune, idd and pushing start from the operating point, startup runs 200 ns from en low, 120 ns past the slowest t90 (built)
    * - DR3
      - moderate
      - Buffer and core nfet drain-gate voltage over 1.95 V at ff_hot

@@ -290,8 +290,9 @@ def main(argv):
         plan = Plan()
         # --reuse measures the run folder's files again without simulating
         if "--reuse" not in argv[1:]:
-            # longest first, so the workers finish together
-            spice.run_all(corner, oscillation_decks(corner) + block_decks(corner, plan), JOBS)
+            # longest first, so the workers finish together: the core, then the oscillator
+            blocks = block_decks(corner, plan)
+            spice.run_all(corner, blocks[:1] + oscillation_decks(corner) + blocks[1:], JOBS)
         clock.lap("simulations")
 
         model = Model.from_blocks(read_blocks(Runs(corner.folder), plan), plan, F_DRIVE)

@@ -81,10 +81,10 @@ The drawn blocks alone, on their extraction (`signoff run signoff/tank.toml`, ze
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a block, and the macro gotailless_vco |
-| bench/ | ngspice benches (chain, tune, startup, idd, pushing, kvco, stress), the pin drive, the code table, the CML divider, bench/block/ for the drawn blocks alone, bench/char/ for characterisation and the crossing corners |
+| bench/ | ngspice benches (chain, tune, startup, idd, pushing, kvco, stress), the pin drive, the code table, the CML divider, the shared probe list, bench/block/ for the drawn blocks alone, bench/char/ for characterisation, bench/model/ for the model's decks, and the configurations of the crossings and the model sweeps |
 | measure/ | frequency, amplitude, start-up and stress measurements on the benches' wrdata output |
 | model/ | the Python model (tank, drive-run readers, ISF and phase noise) and the model bench's command, with its decks in bench/model/ |
-| layout/ | the klayout.db script that draws the core, the varactor pair and the bank, and its device primitives |
+| layout/ | the klayout.db scripts that draw the six leaves (draw.py, with vref.py, bias_dac.py and buffer.py), and their device primitives |
 | signoff/ | vco.toml (the macro), tank.toml (the drawn blocks alone), the specification's vco.limits.toml, and the pending list |
 | tests/ | tests of the measurements, their cases, and the planted faults |
 | doc/ | datasheet, design notes, the design review table, the datasheet's plots and their script, and the layout pictures |

@@ -114,17 +114,17 @@ The startup bench seeds the oscillation with a trrandom current across the tank 
 
 ## Crossing runs
 
-`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches of signoff/vco.toml once at five crossings that the specification's ranges allow, through bench/crossings.toml, with the core and varactor extracted as in the macro benches. The figures below are from one such run. The rows of the specification hold at all five. The two project rows that miss at ss_cold or ff_hot miss at some crossings as well.
+`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches of signoff/vco.toml once at five crossings that the specification's ranges allow, through bench/crossings.toml, with every drawn leaf extracted as in the macro benches. The five crossings run side by side, each one's benches in turn, and the whole run took 25.4 minutes of wall time and 123 CPU-minutes on this machine. The figures below are from the run of 3b647be with the centring MIMs at 18.65 um, whose netlists and benches are those of the README's results but for the startup seed's hold time (50 ps here). Every row of the specification holds at all five, and so do the project's rows but the two open ones.
 
 | Crossing | Process, vdd, temp, res and cap | Lowest f | Highest f | Least overlap | Least swing | Worst t90 | Pushing | Kvco least, spread | Peak device voltage (tune, startup, stress) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.0790 GHz | 2.5987 GHz | 21.7 MHz | 1487 mVpp | 58.9 ns | 96.7 MHz/V | 11.4 MHz/V, 10.8 (missed) | 1.731, 1.732, 1.749 V |
-| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.2906 GHz | 2.8017 GHz | 31.3 MHz | 1554 mVpp | 27.0 ns | 116.4 MHz/V | 3.9 MHz/V, 35.2 (missed) | 1.730, 1.732, 1.764 V |
-| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0678 GHz | 2.5865 GHz | 11.3 MHz | 2037 mVpp | 27.5 ns | 85.3 MHz/V | 12.1 MHz/V, 9.09 (missed) | 1.940, 1.940, 2.028 V (missed) |
-| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.2975 GHz | 2.8154 GHz | 41.1 MHz | 1508 mVpp | 52.3 ns | 99.7 MHz/V | 16.5 MHz/V, 9.08 (missed) | 1.722, 1.723, 1.759 V |
-| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0698 GHz | 2.5879 GHz | 14.0 MHz | 2146 mVpp | 32.1 ns | 81.7 MHz/V | 24.3 MHz/V, 4.34 | 1.913, 1.918, 1.992 V (missed) |
+| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.0988 GHz | 2.5713 GHz | 27.3 MHz | 1410 mVpp | 57.5 ns | 97.1 MHz/V | 12.0 MHz/V, 9.97 (missed) | 1.735, 1.731, 1.748 V |
+| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.3110 GHz | 2.7660 GHz | 37.8 MHz | 1478 mVpp | 25.5 ns | 116.5 MHz/V | 4.2 MHz/V, 31.65 (missed) | 1.734, 1.732, 1.764 V |
+| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0869 GHz | 2.5552 GHz | 17.3 MHz | 1974 mVpp | 27.4 ns | 85.6 MHz/V | 12.4 MHz/V, 8.58 (missed) | 1.941, 1.941, 2.028 V (missed) |
+| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.3177 GHz | 2.7821 GHz | 47.2 MHz | 1423 mVpp | 47.5 ns | 100.6 MHz/V | 16.9 MHz/V, 8.55 (missed) | 1.728, 1.729, 1.760 V |
+| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0893 GHz | 2.5576 GHz | 19.9 MHz | 2061 mVpp | 31.4 ns | 82.1 MHz/V | 25.0 MHz/V, 4.08 | 1.919, 1.917, 1.991 V (missed) |
 
-The divider divided by exactly 2 and the envelope settled within 1.03% at every crossing. The thin margins are worth noting. At ff_cold_1v89 the least band overlap is 11.3 MHz (cap high with fast transistors), the core pfet's source-drain voltage comes within 10 mV of 1.95 V in band 0, and pushing at ff_hot_1v71 is 116.4 MHz/V against 120. The stress misses are the varactor gate over the well with vtune at 0 V, and the Kvco misses are the flat ends of vtune, both described under the open design failures below.
+The divider divided by exactly 2 and the envelope settled within 1.04% at every crossing. The least margins at the ends of the range are 35.2 MHz above 2.52 GHz at ff_cold_1v89 and 42.3 MHz below 2.36 GHz at ss_cold_rc_low. Three margins are thin. Pushing at ff_hot_1v71 is 116.5 MHz/V against 120, the core's peak device voltage at ff_cold_1v89 comes within 9 mV of 1.95 V, and the least band overlap there is 17.3 MHz. The stress misses are the varactor gate over the well with vtune at 0 V, and the Kvco misses are the flat ends of vtune, both described under the open design failures below.
 
 ## Core layout
 
@@ -292,6 +292,14 @@ The last one removes the inversion edge altogether, since the channel can't inve
 ### Top of the range under 2.52 GHz after extraction
 
 The centring MIM was first sized on the schematic (20.6 x 20.6 um, tt range 2.202 to 2.745 GHz). With the core and varactor extracted and the drawn bank's tank wiring added as a fixed load, band 0 at vtune 1.5 V fell to 2.5059 GHz at ss_cold (tune at ss_cold), under the 2.52 GHz coverage limit. The extraction added about 150 fF to each tank node (43.5 fF of core wiring, about 30 fF on the varactor and 47 fF plus 16 fF between the nodes in the bank). We shrank the centring MIM to 19.2 x 19.2 um, which gives 2.6095 GHz at ss_cold and 2.2835 GHz at the bottom of band 7 at ff_hot (tune at each corner), so both coverage rows keep about 80 MHz of margin.
+
+### Top of the range fell again with the bank's switch wiring
+
+With the bank run from its extraction in the macro benches, the wiring on its switch terminals entered them for the first time, about 36 fF differential in band 0 where every unit is off. Band 0 at vtune 1.5 V fell by about 66 MHz, which would have left under 1 MHz above 2.52 GHz at ff_cold_1v89 against the 2.5865 GHz of the earlier crossing run. We trimmed the centring MIMs from 19.2 to 18.65 um, about 42 fF a side. A scratch deck of the tune bench's two end points (band 7 at 0.2 V and band 0 at 1.5 V) with every leaf extracted, run at the three corners and the five crossings, gave a least margin of 35.2 MHz at the top (ff_cold_1v89) and 42.3 MHz at the bottom (ss_cold_rc_low), and the tune bench at the crossings (make crossings) gave the same ends. A smaller MIM moves margin from the bottom to the top, and 18.65 um keeps both over 20 MHz.
+
+### Bias DAC code 3 more than 1% low
+
+The first drawing of vco_bias_dac had a W = 20 pfet header. It dropped 33 mV at tt (operating point, schematic), and code 3 read 0.509 of vdd at ss_cold (dac_codes, schematic), more than 1% under its design ratio of 18/35. The header is now W = 30 in six fingers of 5 um, whose drop about cancels the on-resistance of the code switches under vbn, and codes 3 and 4 stay within 0.4% and 0.5% of 18/35 and 20/37 at the three corners (dac_codes, extracted).
 
 ### Core stopped at ss_cold with vbn at 0.5 of vdd
 
