@@ -121,7 +121,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - The bank's switch-terminal wiring, about 36 fF differential in band 0, was not yet in the macro benches, and would pull the top of the range to about 2.52 GHz at ss_cold
      - Re-centre once every leaf runs from its extraction, keeping 20 MHz at both ends at every corner and crossing
-     - coverage_high and coverage_low with every leaf extracted (built), @@DR20_ROWS@@; make crossings (built), @@DR20_CROSS@@; the macro's two-point tuning-ends deck at the crossings is not built yet
+     - coverage_high and coverage_low with every leaf extracted (built), 2.5780 GHz at ss_cold and 2.3021 GHz at ff_hot, at least 57.9 MHz inside the limits after the centring MIMs went from 19.2 to 18.65 um; make crossings (built), 35.2 MHz above 2.52 GHz at ff_cold_1v89 and 42.3 MHz below 2.36 GHz at ss_cold_rc_low, with every binding row met; the macro's two-point tuning-ends deck at the crossings is not built yet
    * - DR21
      - serious
      - At ss_cold channel 2420 falls to band 1 at vtune near 0.22 V, and between bands 4 and 7 the midpoint lies about 1 MHz under the upper band's reach
@@ -136,7 +136,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - Extracted leaves everywhere take CI past 30 minutes on 8 cores
      - Configurations side by side, the tune bench shortened to its measured window, one shared probe list, a CPU table with measured times
-     - the CI log gives each configuration's time and the README its total (built), @@DR23@@
+     - the CI log gives each configuration's time and the README its total (built), 22.9 minutes and 169.0 CPU-minutes on 8 cores for the CI run of 71dfbbc, with the startup run at 200 ns and the tune and kvco steps at 8 ps
    * - DR24
      - moderate
      - Ideal wire loads in the macro subcircuit fail LVS once the macro is drawn, and a probe two levels into a drawn cell does not resolve
@@ -146,7 +146,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - The bank and buffer faults patched only schematics, which would fail the match once those blocks run from extraction
      - A fault in a drawn block patches its drawing and its schematic together and is rebuilt by its build command
-     - signoff's faults check (built): bank_unit_weight caught by model_agreement and buffer_input_phase by function_tt, each with its layout redrawn, @@DR25@@
+     - signoff's faults check (built): bank_unit_weight caught by model_agreement and buffer_input_phase by function_tt, each with its layout redrawn, model_agreement at 2.24 to 2.69% and a divider ratio of 2.212
    * - DR26
      - moderate
      - A missing or stopped divider output, a stale count or a target out of range runs the search to band 0 or 7 with no flag, and a 12-bit count wraps in band 0 at ff_hot
@@ -156,7 +156,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - The plan counted 31 DAC units where the DAC has 43
      - 43 units, the switched segments together at the grounded end
-     - LVS of vco_bias_dac in signoff/tank.toml and its dac_codes row (built), @@DR27@@
+     - LVS of vco_bias_dac in signoff/tank.toml and its dac_codes row (built), vbn over vdd within 0.4% of 18/35 at code 3 and 0.5% of 20/37 at code 4 at the three corners, and 29.3 mV at least between adjacent codes
 
 Review runs of the first circuit
 --------------------------------

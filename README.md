@@ -34,33 +34,33 @@ The codes are fixed at design, with no per-part trim. Each is the lowest code th
 
 ## Results
 
-The figures below are from one CI run of `signoff run signoff/vco.toml` on commit 62251c4 (benches under `bench/`, measured by `measure/`, the model under `model/`). The core and the varactor pair are simulated from their extracted layout (C only). The bank is drawn and checked on its own extraction in `signoff/tank.toml`, but in the macro benches it runs as a schematic with its extracted tank wiring as a fixed load, and the DAC, vvar reference, buffer and inductor are schematics. signoff therefore reports these rows "on the schematic". The worst of the three corners is given with the corner where it falls.
+The figures below are from one CI run of `signoff run signoff/vco.toml` on commit 71dfbbc (benches under `bench/`, measured by `measure/`, the model under `model/`). Every drawn leaf (core, varactor pair, bank, vvar reference, bias DAC and buffer) is simulated from its C-only extraction. Only the inductor, a lumped model that is not drawn, is a schematic, so signoff ends with "Schematic of vco_inductor" and reports these rows "on the schematic". The worst of the three corners is given with the corner where it falls.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Lowest frequency, every band, vtune 0.2 to 1.5 V (tune) | at most 2.36 GHz | 2.1769 GHz | 2.0793 GHz | 2.2835 GHz |
-| Highest frequency (tune) | at least 2.52 GHz | 2.6940 GHz | 2.6095 GHz | 2.7879 GHz |
-| Least band overlap (tune) | at least 10 MHz | 27.0 MHz | 23.9 MHz | 29.6 MHz |
-| Least buffer output into the divider (tune) | at least 400 mVpp | 1824 mVpp | 1754 mVpp | 1834 mVpp |
-| Start-up t90, worst band (startup) | at most 150 ns | 35.6 ns | 86.4 ns | 20.8 ns |
-| Envelope deviation after start-up, worst band (startup) | at most 5% | 0.93% | 1.40% | 1.08% |
-| Supply current, band 7 (idd) | at most 9 mA at tt | 3.73 mA | | |
-| Supply current, band 0 (idd, stretch) | at most 4 mA at tt | 3.32 mA | | |
-| Pushing, band 3, vtune 0.85 V (pushing) | at most 120 MHz/V | 95.9 MHz/V | 78.2 MHz/V | 97.7 MHz/V |
+| Lowest frequency, every band, vtune 0.2 to 1.5 V (tune) | at most 2.36 GHz | 2.1954 GHz | 2.0977 GHz | 2.3021 GHz |
+| Highest frequency (tune) | at least 2.52 GHz | 2.6600 GHz | 2.5780 GHz | 2.7500 GHz |
+| Least band overlap (tune) | at least 10 MHz | 32.8 MHz | 28.8 MHz | 36.0 MHz |
+| Least buffer output into the divider (tune) | at least 400 mVpp | 1737 mVpp | 1674 mVpp | 1746 mVpp |
+| Start-up t90, worst band (startup) | at most 150 ns | 35.1 ns | 77.5 ns | 20.4 ns |
+| Envelope deviation after start-up, worst band (startup) | at most 5% | 0.80% | 1.25% | 1.00% |
+| Supply current, band 7 (idd) | at most 9 mA at tt | 3.71 mA | | |
+| Supply current, band 0 (idd, stretch) | at most 4 mA at tt | 3.33 mA | | |
+| Pushing, band 3, vtune 0.85 V (pushing) | at most 120 MHz/V | 96.4 MHz/V | 79.4 MHz/V | 98.0 MHz/V |
 | VCO over divider frequency (chain) | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 |
-| Least rise of f over a half vtune range (tune) | at least 10 MHz | 30.5 MHz | 21.6 MHz | 37.3 MHz |
-| Least local Kvco, bands 0 and 7, seven vtune points (kvco) | above 0 | 21.3 MHz/V | 13.5 MHz/V | 29.9 MHz/V |
-| Greatest over least local Kvco (kvco) | at most 8 | 5.88 | 9.49, missed | 4.05 |
-| Peak device voltage, kicked (tune) | at most 1.95 V | 1.815 V | 1.723 V | 1.912 V |
-| Peak device voltage during start-up (startup) | at most 1.95 V | 1.813 V | 1.723 V | 1.914 V |
-| Peak device voltage, band 0, vtune at 0 V and at vdd (stress) | at most 1.95 V | 1.883 V | 1.789 V | 1.967 V, missed |
-| Phase noise at 1 MHz from 2.44 GHz, model estimate (model) | at most -108 dBc/Hz | -119.6 dBc/Hz | -121.1 dBc/Hz | -119.7 dBc/Hz |
-| Phase noise, model estimate (model, stretch) | at most -114 dBc/Hz | -119.6 dBc/Hz | -121.1 dBc/Hz | -119.7 dBc/Hz |
-| Model against transistors, frequency, 24 points (model) | at most 1% | 0.050% | 0.104% | 0.040% |
+| Least rise of f over a half vtune range (tune) | at least 10 MHz | 31.0 MHz | 21.7 MHz | 38.1 MHz |
+| Least local Kvco, bands 0 and 7, seven vtune points (kvco) | above 0 | 21.5 MHz/V | 13.7 MHz/V | 30.4 MHz/V |
+| Greatest over least local Kvco (kvco) | at most 8 | 5.63 | 9.09, missed | 3.83 |
+| Peak device voltage, kicked (tune) | at most 1.95 V | 1.822 V | 1.730 V | 1.915 V |
+| Peak device voltage during start-up (startup) | at most 1.95 V | 1.821 V | 1.730 V | 1.914 V |
+| Peak device voltage, band 0, vtune at 0 V and at vdd (stress) | at most 1.95 V | 1.883 V | 1.788 V | 1.967 V, missed |
+| Phase noise at 1 MHz from 2.44 GHz, model estimate (model) | at most -108 dBc/Hz | -119.4 dBc/Hz | -119.5 dBc/Hz | -119.2 dBc/Hz |
+| Phase noise, model estimate (model, stretch) | at most -114 dBc/Hz | -119.4 dBc/Hz | -119.5 dBc/Hz | -119.2 dBc/Hz |
+| Model against transistors, frequency, 24 points (model) | at most 1% | 0.154% | 0.211% | 0.143% |
 
-The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 26.86 MHz and the least output swing 1771 mVpp. The two missed rows are the project's own and stand in `signoff/pending` with their attempts (the design notes, the two open design failures). The phase noise is the model's estimate, labelled as one. The model (`model/`, the `model` bench) builds the tank from drive runs of each block at the corner, solves for frequency and amplitude by harmonic balance of the fundamental and third harmonic, and is held to 24 oscillator runs of the macro at each corner. Its phase noise weights quasi-static .noise runs at 16 phases of the cycle by the impulse sensitivity function from charge-injection runs, and adds the low-frequency noise on the varactor and core gates through the Kvco and K_bias it measures. The terms at each corner are in the datasheet, Phase noise.
+The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 32.77 MHz and the least output swing 1663 mVpp. The three missed rows are the project's own. The review judged them out of reach with the specification's varactor and the extracted bank wiring, and they stand in `signoff/pending` with three recorded attempts each (doc/attempts/, and the design notes' open design failures). The phase noise is the model's estimate, labelled as one. The model (`model/`, the `model` bench) builds the tank from drive runs of each block at the corner, solves for frequency and amplitude by harmonic balance of the fundamental and third harmonic, and is held to 24 oscillator runs of the macro at each corner. Its phase noise weights quasi-static .noise runs at 16 phases of the cycle by the impulse sensitivity function from charge-injection runs, and adds the low-frequency noise on the varactor and core gates through the Kvco and K_bias it measures, and each core pair's flicker through a common shift of its gates. The terms at each corner, and the estimate across the band, are in the datasheet, Phase noise.
 
-The drawn blocks alone, on their extraction (`signoff run signoff/tank.toml`, zero DRC errors in the KLayout deck and Magic, LVS match):
+The drawn leaves alone, on their extraction (`signoff run signoff/tank.toml`, zero DRC errors in the KLayout deck and Magic, LVS match for all six):
 
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -68,6 +68,13 @@ The drawn blocks alone, on their extraction (`signoff run signoff/tank.toml`, ze
 | vco_varactor | Swing-averaged span a side, vtune 0.2 to 1.5 V (var_ceff) | at least 110 fF | 135.8 fF | 141.2 fF | 127.8 fF |
 | vco_bank | On Q, all units on (bank_ac) | at least 50 | 66.3 | 61.7 | 62.3 |
 | vco_bank | On over off capacitance (bank_ac) | at least 4 | 2.82, missed | 3.01, missed | 2.64, missed |
+| vco_vref | vvar over vdd, 0.687 within 1% (vref_ratio) | 0.6801 to 0.6939 | 0.6868 | 0.6867 | 0.6873 |
+| vco_bias_dac | vbn over vdd at code 3, 18/35 within 1% (dac_codes) | 0.50914 to 0.51943 | 0.5130 | 0.5123 | 0.5145 |
+| vco_bias_dac | vbn over vdd at code 4, 20/37 within 1% (dac_codes) | 0.53514 to 0.54595 | 0.5409 | 0.5397 | 0.5431 |
+| vco_bias_dac | Least rise of vbn between adjacent codes (dac_codes) | above 0 | 30.2 mV | 29.3 mV | 30.1 mV |
+| vco_buffer | Output into the divider, 1.6 V differential 2.44 GHz drive (buffer_out) | at least 400 mVpp | 1755 mVpp | 1883 mVpp | 1649 mVpp |
+
+Three planted faults are caught by their own rows: buffer_input_phase (the tankn input MIM tied to tankp, in the schematic and the drawing) by function_tt with a divider ratio of 2.212, bank_unit_weight (the fourth bank unit on band1, in the schematic and the drawing) by model_agreement at 2.24 to 2.69%, and core_pfet_gate_side (the core pfet gate lines strapped to the tank bus on their own side, in the drawing only) by the LVS of signoff/tank.toml.
 
 ## Set-up and use
 
@@ -76,7 +83,9 @@ The drawn blocks alone, on their extraction (`signoff run signoff/tank.toml`, ze
     make chain      # main job: installs the Python packages, draws the layout, then runs the chain bench at tt and prints the VCO frequency and divider ratio
     make test       # installs the Python packages and runs the measurement and model tests
 
-`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout (`make layout`, which writes build/gds/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), `make layout-png` redraws the layout pictures in doc/, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). On this machine CI takes about 24 minutes, 23 of them in `signoff run signoff/vco.toml`.
+`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout (`make layout`, which writes build/gds/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes).
+
+On this machine (8 cores) the CI run of 71dfbbc took 22.9 minutes of wall time and 169.0 CPU-minutes of user time: `make test` and `make layout` first, then `signoff run signoff/tank.toml` (87 s on two cores) beside `signoff run signoff/vco.toml` (1330 s on eight). A machine with 2 cores would need about 85 minutes for the same CPU time.
 
 | Folder | Contents |
 |---|---|

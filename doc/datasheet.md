@@ -2,7 +2,7 @@
 
 gotailless-vco is a 2.4 GHz LC VCO hard macro on SKY130 (sky130A) for the fractional-N synthesizer of a 2.4 GHz wireless microcontroller. It is a tail-less complementary cross-coupled pair on a 5 nH tank, tuned by AC-coupled pfet accumulation varactors and a 3-bit switched MIM bank. The nfet gates are AC-coupled and biased from a 3-bit DAC, so each capacitor band runs at its own bias code. A pseudo-differential buffer drives the clock input of a CML divide-by-2. The design history and the reasons for the sizes are in the design notes.
 
-Unless a figure says otherwise, it comes from the CI run of commit 62251c4 (`signoff run signoff/vco.toml`, benches under `bench/`, measured by `measure/`, the model under `model/`). The bench figures are the same as those of the earlier CI run of d738fa2, whose netlists are the same. In that run the core and the varactor pair are simulated from their extracted layout (C only). The bank runs as a schematic that carries its extracted tank wiring as a fixed load, and the bias DAC, vvar reference, buffer and inductor are schematics. signoff therefore reports these figures "on the schematic". The phase noise and the tuning curves drawn dashed come from the model, which is built from drive runs of the same blocks at each corner.
+Unless a figure says otherwise, it comes from the CI run of commit 71dfbbc (`signoff run signoff/vco.toml`, benches under `bench/`, measured by `measure/`, the model under `model/`). In that run every drawn leaf (core, varactor pair, bank, vvar reference, bias DAC and buffer) is simulated from its C-only extraction. Only the inductor, a lumped model that is not drawn, is a schematic, and for that reason signoff reports these figures "on the schematic". The phase noise and the tuning curves drawn dashed come from the model, which is built from drive runs of the same extracted blocks at each corner.
 
 | Corner | Process | vdd | Temperature | Resistors and MIMs |
 |---|---|---|---|---|
@@ -21,7 +21,7 @@ Unless a figure says otherwise, it comes from the CI run of commit 62251c4 (`sig
 | vtune | input | varactor control from the loop filter, 0.2 to 1.5 V. Frequency rises with vtune in every band |
 | outp, outn | output | buffer outputs into the clock input of the divider |
 
-The inductor is a lumped model outside the drawn blocks. In the benches every logic pin is driven from 0 V or vdd through 1 kohm, vtune through 1 kohm with 10 pF to ground, and the outputs drive the CML divider of `bench/cml_div2.sp` on its own supply.
+The inductor is a lumped model outside the drawn leaves. In the benches every logic pin is driven from 0 V or vdd through 1 kohm, vtune through 1 kohm with 10 pF to ground, and the outputs drive the CML divider of `bench/cml_div2.sp` on its own supply.
 
 ## Band and bias code
 
@@ -37,43 +37,46 @@ The worst of the three corners is given with the corner where it falls. The limi
 
 | Parameter | Conditions | Limit | Worst | Corner |
 |---|---|---|---|---|
-| Lowest frequency | band 7, vtune 0.2 V | at most 2.36 GHz | 2.2835 GHz | ff_hot |
-| Highest frequency | band 0, vtune 1.5 V | at least 2.52 GHz | 2.6095 GHz | ss_cold |
-| Overlap of adjacent bands | vtune 0.2 to 1.5 V | at least 10 MHz | 23.9 MHz | ss_cold |
-| Buffer output into the divider | every band and vtune point | at least 400 mVpp | 1754 mVpp | ss_cold |
-| Start-up, en to 90 % of the final amplitude | every band at its code | at most 150 ns | 86.4 ns (band 4) | ss_cold |
-| Envelope deviation after start-up | every band at its code | at most 5 % | 1.40 % (band 7) | ss_cold |
+| Lowest frequency | band 7, vtune 0.2 V | at most 2.36 GHz | 2.3021 GHz | ff_hot |
+| Highest frequency | band 0, vtune 1.5 V | at least 2.52 GHz | 2.5780 GHz | ss_cold |
+| Overlap of adjacent bands | vtune 0.2 to 1.5 V | at least 10 MHz | 28.8 MHz | ss_cold |
+| Overlap of adjacent bands, 8 mismatch samples | tt | at least 10 MHz | 32.8 MHz | tt |
+| Buffer output into the divider | every band and vtune point | at least 400 mVpp | 1674 mVpp | ss_cold |
+| Buffer output into the divider, 8 mismatch samples | tt | at least 400 mVpp | 1663 mVpp | tt |
+| Start-up, en to 90 % of the final amplitude | every band at its code | at most 150 ns | 77.5 ns (band 4) | ss_cold |
+| Envelope deviation after start-up | every band at its code | at most 5 % | 1.25 % (band 7) | ss_cold |
 | VCO over divider frequency | band 3, vtune 0.85 V, CML divider | 1.99 to 2.01 | 2.000 | every corner |
-| Supply current | band 7, code 4 | at most 9 mA at tt | 3.73 mA | tt |
-| Supply current (stretch) | band 0, code 3 | at most 4 mA at tt | 3.32 mA | tt |
-| Supply pushing | band 3, vtune 0.85 V | at most 120 MHz/V | 97.7 MHz/V | ff_hot |
-| Least rise of f over half the vtune range | every band | at least 10 MHz | 21.6 MHz | ss_cold |
-| Local Kvco, least | bands 0 and 7, seven points | above 0 | 13.5 MHz/V | ss_cold |
-| Local Kvco, greatest over least | bands 0 and 7, seven points | at most 8 | 9.49, missed | ss_cold |
-| Peak device voltage | every band and vtune point | at most 1.95 V | 1.912 V | ff_hot |
+| Supply current | band 7, code 4 | at most 9 mA at tt | 3.71 mA | tt |
+| Supply current (stretch) | band 0, code 3 | at most 4 mA at tt | 3.33 mA | tt |
+| Supply pushing | band 3, vtune 0.85 V | at most 120 MHz/V | 98.0 MHz/V | ff_hot |
+| Least rise of f over half the vtune range | every band | at least 10 MHz | 21.7 MHz | ss_cold |
+| Local Kvco, least | bands 0 and 7, seven points | above 0 | 13.7 MHz/V | ss_cold |
+| Local Kvco, greatest over least | bands 0 and 7, seven points | at most 8 | 9.09, missed | ss_cold |
+| Peak device voltage | every band and vtune point | at most 1.95 V | 1.915 V | ff_hot |
 | Peak device voltage during start-up | every band | at most 1.95 V | 1.914 V | ff_hot |
 | Peak device voltage | band 0, vtune at 0 V and at vdd | at most 1.95 V | 1.967 V, missed | ff_hot |
-| Phase noise at 1 MHz from 2.44 GHz, model estimate | worst corner | at most -108 dBc/Hz (stretch -114) | -119.6 dBc/Hz | tt |
-| Model against transistors, frequency | every band at 0.2, 0.85 and 1.5 V | at most 1 % | 0.104 % (band 5, 0.85 V) | ss_cold |
+| Phase noise at 1 MHz from 2.44 GHz, model estimate | worst corner | at most -108 dBc/Hz (stretch -114) | -119.2 dBc/Hz | ff_hot |
+| Phase noise at 1 MHz, 2.400 to 2.4835 GHz, model estimate | make phase-noise-band | | -118.8 dBc/Hz (2.4835 GHz) | ff_hot |
+| Model against transistors, frequency | every band at 0.2, 0.85 and 1.5 V | at most 1 % | 0.211 % | ss_cold |
 
 ## Tuning
 
 ![Frequency against vtune](tuning.png)
 
-The tune bench runs every band at vtune 0.2, 0.85 and 1.5 V, each point for 40 ns from the operating point after a 2 mA, 200 ps kick into the tank, and takes the frequency from the last 20 cycles of the differential tank. The kvco bench sweeps bands 0 and 7 in seven points over the same range. The grey strip is the 2.36 to 2.52 GHz window that the specification asks to cover. The dashed lines are the model's curves from the model bench of the same CI run, built from drive runs of the blocks at each corner. At the 24 points of each corner the model is within 0.050 % of the transistors at tt, 0.104 % at ss_cold and 0.040 % at ff_hot (model_agreement, at most 1 %), and its tank amplitude within 0.84 %.
+The tune bench runs every band at vtune 0.2, 0.85 and 1.5 V, each point for 30 ns at an 8 ps step from the operating point after a 2 mA, 200 ps kick into the tank, and takes the frequency from the last 20 cycles of the differential tank. At this step the frequencies read about 0.08 % (2 MHz) under a 5 ps step. The kvco bench sweeps bands 0 and 7 in seven points over the same range. The grey strip is the 2.36 to 2.52 GHz window that the specification asks to cover. The dashed lines are the model's curves from the model bench of the same CI run, built from drive runs of the blocks at each corner. At the 24 points of each corner the model is within 0.154 % of the transistors at tt, 0.211 % at ss_cold and 0.143 % at ff_hot (model_agreement, at most 1 %), and its tank amplitude within 0.81 %.
 
 | Band | tt 0.2 V | tt 0.85 V | tt 1.5 V | ss_cold 0.2 V | ss_cold 0.85 V | ss_cold 1.5 V | ff_hot 0.2 V | ff_hot 0.85 V | ff_hot 1.5 V |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 2.5769 | 2.6287 | 2.6940 | 2.4925 | 2.5324 | 2.6095 | 2.6715 | 2.7317 | 2.7879 |
-| 1 | 2.5066 | 2.5543 | 2.6150 | 2.4188 | 2.4550 | 2.5264 | 2.6043 | 2.6601 | 2.7126 |
-| 2 | 2.4417 | 2.4857 | 2.5424 | 2.3512 | 2.3841 | 2.4507 | 2.5419 | 2.5938 | 2.6430 |
-| 3 | 2.3816 | 2.4223 | 2.4755 | 2.2888 | 2.3190 | 2.3813 | 2.4837 | 2.5321 | 2.5785 |
-| 4 | 2.3256 | 2.3634 | 2.4135 | 2.2311 | 2.2588 | 2.3173 | 2.4293 | 2.4746 | 2.5183 |
-| 5 | 2.2716 | 2.3064 | 2.3536 | 2.1760 | 2.2012 | 2.2558 | 2.3766 | 2.4186 | 2.4601 |
-| 6 | 2.2228 | 2.2553 | 2.2999 | 2.1260 | 2.1493 | 2.2010 | 2.3287 | 2.3683 | 2.4076 |
-| 7 | 2.1769 | 2.2073 | 2.2498 | 2.0793 | 2.1009 | 2.1499 | 2.2835 | 2.3208 | 2.3582 |
+| 0 | 2.5469 | 2.5969 | 2.6600 | 2.4654 | 2.5031 | 2.5780 | 2.6380 | 2.6964 | 2.7500 |
+| 1 | 2.4867 | 2.5332 | 2.5925 | 2.4014 | 2.4361 | 2.5062 | 2.5814 | 2.6362 | 2.6868 |
+| 2 | 2.4313 | 2.4746 | 2.5307 | 2.3428 | 2.3748 | 2.4407 | 2.5290 | 2.5805 | 2.6285 |
+| 3 | 2.3782 | 2.4187 | 2.4717 | 2.2871 | 2.3166 | 2.3788 | 2.4783 | 2.5269 | 2.5724 |
+| 4 | 2.3289 | 2.3669 | 2.4171 | 2.2356 | 2.2630 | 2.3219 | 2.4312 | 2.4770 | 2.5203 |
+| 5 | 2.2807 | 2.3156 | 2.3635 | 2.1858 | 2.2107 | 2.2660 | 2.3847 | 2.4274 | 2.4691 |
+| 6 | 2.2371 | 2.2700 | 2.3156 | 2.1407 | 2.1639 | 2.2165 | 2.3426 | 2.3831 | 2.4229 |
+| 7 | 2.1954 | 2.2264 | 2.2699 | 2.0977 | 2.1194 | 2.1695 | 2.3021 | 2.3405 | 2.3786 |
 
-Frequencies are in GHz (tune bench at each corner). Adjacent bands overlap by 27.0 to 38.1 MHz at tt, 23.9 to 33.9 MHz at ss_cold and 29.6 to 41.1 MHz at ff_hot, and the least overlap is always between bands 6 and 7. The differential tank amplitude at vtune 0.85 V runs from 1.745 V in band 0 to 1.616 V in band 7 at tt, from 1.542 to 1.354 V at ss_cold and from 1.903 to 1.795 V at ff_hot.
+Frequencies are in GHz (tune bench at each corner). Adjacent bands overlap by 32.8 to 45.7 MHz at tt, 28.8 to 40.8 MHz at ss_cold and 36.0 to 48.8 MHz at ff_hot, and the least overlap is always between bands 6 and 7. The differential tank amplitude at vtune 0.85 V runs from 1.742 V in band 0 to 1.623 V in band 7 at tt, from 1.539 to 1.368 V at ss_cold and from 1.900 to 1.801 V at ff_hot.
 
 ![Local Kvco in bands 0 and 7](kvco.png)
 
@@ -81,30 +84,30 @@ Kvco peaks in the middle of the vtune range and falls towards both ends. The loo
 
 | Corner | Band 0, least and greatest | Band 7, least and greatest | Greatest over least |
 |---|---|---|---|
-| tt | 40.4, 125.5 MHz/V | 21.3, 79.2 MHz/V | 5.88 |
-| ss_cold | 24.3, 128.6 MHz/V | 13.5, 81.2 MHz/V | 9.49 |
-| ff_hot | 43.3, 121.1 MHz/V | 29.9, 79.0 MHz/V | 4.05 |
+| tt | 38.6, 121.4 MHz/V | 21.5, 81.1 MHz/V | 5.63 |
+| ss_cold | 23.0, 124.3 MHz/V | 13.7, 82.4 MHz/V | 9.09 |
+| ff_hot | 40.5, 116.6 MHz/V | 30.4, 80.7 MHz/V | 3.83 |
 
-The flat bottom at ss_cold (band 7 rises 2.9 MHz from vtune 0.2 to 0.42 V) is where the varactor gate stays in accumulation over the whole swing. The ratio misses the project's limit of 8 there. The design notes explain why (Kvco flat at the ends of vtune).
+The flat bottom at ss_cold (band 7 rises 3.0 MHz from vtune 0.2 to 0.42 V) is where the varactor gate stays in accumulation over the whole swing. The ratio misses the project's limit of 8 there. The design notes explain why (Kvco flat at the ends of vtune).
 
 ## Start-up
 
 ![Start-up at ss_cold](startup.png)
 
-The startup bench holds en low, raises it at 5 ns with a 100 ps edge and runs 300 ns at vtune 0.85 V. The oscillation grows from a seeded random current across the tank whose density is the tank's own thermal noise (4kT/Rp). The plot shows the slowest band at the slowest corner, and t90 is counted from the en edge to the first cycle whose amplitude reaches 90 % of the final value.
+The startup bench holds en low, raises it at 5 ns with a 100 ps edge and runs 200 ns at vtune 0.85 V. The oscillation grows from a seeded random current across the tank whose density is the tank's own thermal noise (4kT/Rp). The plot shows the slowest band at the slowest corner, and t90 is counted from the en edge to the first cycle whose amplitude reaches 90 % of the final value.
 
 | Band | t90 at tt | t90 at ss_cold | t90 at ff_hot | Envelope deviation, worst corner |
 |---|---|---|---|---|
-| 0 | 31.6 ns | 63.1 ns | 18.2 ns | 1.03 % (ss_cold) |
-| 1 | 32.0 ns | 65.9 ns | 19.5 ns | 0.99 % (ss_cold) |
-| 2 | 32.7 ns | 70.0 ns | 19.7 ns | 1.08 % (ff_hot) |
-| 3 | 34.7 ns | 75.9 ns | 20.5 ns | 1.17 % (ss_cold) |
-| 4 | 35.6 ns | 86.4 ns | 20.8 ns | 1.22 % (ss_cold) |
-| 5 | 31.9 ns | 60.1 ns | 18.9 ns | 1.13 % (ss_cold) |
-| 6 | 32.2 ns | 60.1 ns | 19.1 ns | 1.21 % (ss_cold) |
-| 7 | 33.9 ns | 63.4 ns | 19.8 ns | 1.40 % (ss_cold) |
+| 0 | 30.5 ns | 61.4 ns | 17.9 ns | 0.90 % (ss_cold) |
+| 1 | 32.3 ns | 65.9 ns | 18.5 ns | 0.99 % (ss_cold) |
+| 2 | 33.0 ns | 68.6 ns | 19.1 ns | 1.07 % (ss_cold) |
+| 3 | 34.4 ns | 71.8 ns | 19.7 ns | 1.15 % (ss_cold) |
+| 4 | 35.1 ns | 77.5 ns | 20.3 ns | 1.18 % (ss_cold) |
+| 5 | 31.2 ns | 56.5 ns | 19.3 ns | 1.05 % (ss_cold) |
+| 6 | 31.9 ns | 60.1 ns | 20.4 ns | 1.15 % (ss_cold) |
+| 7 | 32.2 ns | 62.2 ns | 20.2 ns | 1.25 % (ss_cold) |
 
-Bands 4 and 5 differ because band 5 runs at the higher code. The varactor gates settle from vdd to vvar after en, so the frequency moves slightly after the amplitude has settled. 100 ns after en it is within 4.3 MHz of the tune bench's figure at vtune 0.85 V in every band at every corner.
+Bands 4 and 5 differ because band 5 runs at the higher code. The varactor gates settle from vdd to vvar after en, so the frequency moves slightly after the amplitude has settled. 100 ns after en it is within 2.5 MHz of the tune bench's figure at vtune 0.85 V in every band at every corner.
 
 ## Supply current
 
@@ -112,9 +115,9 @@ The idd bench takes the time-weighted mean of the supply current over the second
 
 | Condition | Supply current at tt |
 |---|---|
-| Band 7, code 4 | 3.73 mA |
-| Band 0, code 3 | 3.32 mA |
-| en low | 5.2 nA |
+| Band 7, code 4 | 3.71 mA |
+| Band 0, code 3 | 3.33 mA |
+| en low | 7.0 nA |
 
 The model bench's oscillator runs (the same macro, kicked from the operating point, 30 ns) give the current of every band at vtune 0.85 V and at each corner. They agree with the idd bench within 0.01 mA at tt.
 
@@ -122,9 +125,9 @@ The model bench's oscillator runs (the same macro, kicked from the operating poi
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.32 | 3.37 | 3.42 | 3.46 | 3.51 | 3.65 | 3.69 | 3.73 |
-| ss_cold | 2.74 | 2.78 | 2.81 | 2.84 | 2.87 | 2.98 | 3.00 | 3.02 |
-| ff_hot | 4.04 | 4.09 | 4.14 | 4.19 | 4.24 | 4.42 | 4.46 | 4.51 |
+| tt | 3.33 | 3.37 | 3.42 | 3.46 | 3.50 | 3.64 | 3.67 | 3.71 |
+| ss_cold | 2.73 | 2.77 | 2.80 | 2.83 | 2.85 | 2.97 | 2.99 | 3.01 |
+| ff_hot | 4.05 | 4.10 | 4.15 | 4.20 | 4.24 | 4.42 | 4.46 | 4.50 |
 
 Currents are in mA. The step between bands 4 and 5 is the change from code 3 to code 4.
 
@@ -134,9 +137,9 @@ The pushing bench runs band 3 at vtune 0.85 V with vdd 50 mV below and above the
 
 | Corner | Pushing |
 |---|---|
-| tt | -95.9 MHz/V |
-| ss_cold | -78.2 MHz/V |
-| ff_hot | -97.7 MHz/V |
+| tt | -96.4 MHz/V |
+| ss_cold | -79.4 MHz/V |
+| ff_hot | -98.0 MHz/V |
 
 Part of it comes through the varactor, because vvar is a fixed fraction (0.687) of vdd, and the rest is the core's own, through its junction and gate capacitance and the amplitude.
 
@@ -148,26 +151,62 @@ The model takes the band and vtune that give 2.44 GHz at each corner (the band w
 
 | Operating point | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Band, code, vtune | 3, 3, 1.018 V | 1, 3, 0.688 V | 5, 4, 1.092 V |
-| Tank amplitude, differential peak | 1.695 V | 1.517 V | 1.842 V |
-| Tank Q (everything but the core) | 9.28 | 9.40 | 9.18 |
-| Kvco | 101.3 MHz/V | 89.5 MHz/V | 79.6 MHz/V |
-| K_bias (per volt on vbn) | 17.5 MHz/V | 24.1 MHz/V | 10.8 MHz/V |
-| Noise factor (all white noise over the tank loss's own) | 5.60 | 4.83 | 7.78 |
-| ISF rms, and its DC term, against an ideal tank | 0.716, 0.0004 | 0.714, 0.0017 | 0.719, 0.0004 |
+| Band, code, vtune | 3, 3, 1.034 V | 1, 3, 0.841 V | 5, 4, 0.967 V |
+| Tank amplitude, differential peak | 1.698 V | 1.521 V | 1.843 V |
+| Tank Q (everything but the core) | 9.29 | 9.44 | 9.17 |
+| Kvco | 100.5 MHz/V | 109.7 MHz/V | 89.1 MHz/V |
+| K_bias (per volt on vbn) | 17.6 MHz/V | 25.4 MHz/V | 9.6 MHz/V |
+| K_pgate (per volt on both pfet gates) | 29.0 MHz/V | 21.6 MHz/V | 20.8 MHz/V |
+| Noise factor (all white noise over the tank loss's own) | 5.63 | 4.87 | 7.81 |
+| ISF rms, and its DC term, against an ideal tank | 0.717, 0.0004 | 0.715, 0.0001 | 0.720, 0.0005 |
 
 | Term | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Tank and devices | tank loss and core device noise, weighted by the ISF | -124.0 | -125.2 | -121.9 |
-| Flicker | core device flicker noise through the ISF's DC term | -131.6 | -135.1 | -137.0 |
-| Varactor gates | every source on the two varactor gates | -122.1 | -123.8 | -123.9 |
-| of which R_v | the two gate resistors, each on its own half | -123.8 | -125.7 | -125.5 |
-| of which vvar | the gate reference, on both halves | -127.4 | -129.2 | -129.2 |
-| NMOS gate bias | R_b and the DAC, through K_bias | -136.9 | -134.9 | -140.7 |
-| Sum | tank and devices, flicker, varactor gates and gate bias | -119.6 | -121.1 | -119.7 |
-| Leeson | same tank Q and amplitude, with the measured noise factor | -124.0 | -124.8 | -122.5 |
+| Flicker | core device flicker noise through the ISF's DC term | -131.6 | -133.9 | -138.0 |
+| Varactor gates | every source on the two varactor gates | -122.2 | -122.1 | -122.9 |
+| of which R_v | the two gate resistors, each on its own half | -123.9 | -124.0 | -124.5 |
+| of which vvar | the gate reference, on both halves | -127.4 | -127.4 | -128.2 |
+| NMOS gate bias | R_b and the DAC, through K_bias | -136.9 | -134.4 | -141.7 |
+| Common-mode flicker | each core pair's own flicker through a common shift of its gates | -133.2 | -129.6 | -138.8 |
+| of which nfet pair | through K_bias | -133.4 | -129.6 | -139.0 |
+| of which pfet pair | through K_pgate | -147.6 | -151.2 | -150.9 |
+| Sum | tank and devices, flicker, varactor gates, gate bias and common-mode flicker | -119.4 | -119.5 | -119.2 |
+| Leeson | same tank Q and amplitude, with the measured noise factor | -124.0 | -124.8 | -122.4 |
 
-All values are in dBc/Hz, from the model bench at each corner in the same CI run. The specification asks for at most -108 dBc/Hz at the worst corner, and -114 dBc/Hz as a stretch, and the worst corner is tt at -119.6 dBc/Hz. The tank and device term agrees with Leeson within 0.6 dB at every corner. The plan's Leeson figure of -126.2 dBc/Hz at tt assumed a noise factor of 3, while the core's own noise at its operating point gives 4.8 to 7.8. The varactor gates give the largest single term, mostly from the two R_v, so a smaller R_v is the first lever if the noise must come down. The flicker term stays low because the waveform is symmetric (the ISF's DC term is under 0.002 of an ideal tank's peak).
+All values are in dBc/Hz, from the model bench at each corner in the same CI run. The specification asks for at most -108 dBc/Hz at the worst corner, and -114 dBc/Hz as a stretch, and the worst corner is ff_hot at -119.2 dBc/Hz. The tank and device term agrees with Leeson within 0.5 dB at every corner. The plan's Leeson figure of -126.2 dBc/Hz at tt assumed a noise factor of 3, while the core's own noise at its operating point gives 4.9 to 7.8. The varactor gates give the largest single term, mostly from the two R_v, so a smaller R_v is the first lever if the noise must come down. The ISF flicker term stays low because the waveform is symmetric (the ISF's DC term is under 0.001 of an ideal tank's peak), and the common-mode flicker term, which that symmetry does not cancel, is -129.6 dBc/Hz at worst (ss_cold). It is not under -140 dBc/Hz, so the sum carries it.
+
+The common-mode flicker term takes each core pair's own 1/f noise, referred to a common shift of that pair's gates by a .noise run of the core at its operating point, through the frequency's slope against such a shift. The slope for the nfet pair is K_bias, from core runs with vbn 20 mV either side of its value, and for the pfet pair K_pgate, from core runs whose pfet gates sit 20 mV either side of their tank node. This path is apart from the ISF's DC term, because a common shift of the gates moves the devices' capacitance and so the frequency, whatever the waveform's symmetry. At 1 MHz the nfet pair's input-referred flicker is 17.2 nV/rtHz and the pfet pair's 2.03 nV/rtHz at tt, and the nfet pair gives almost all of the term.
+
+The estimate at the bottom, middle and top of the ISM band comes from `make phase-noise-band` (bench/model_sweeps.toml, the model bench's blocks and estimate at each frequency, run on 72b1723 with the same netlists as the CI run). Each frequency takes the band whose vtune sits nearest mid-range.
+
+| Corner | Frequency | Band, code, vtune | Amplitude | Phase noise at 1 MHz | Tank and devices | Flicker | Varactor gates | Gate bias | Common-mode flicker |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.4000 GHz | 3, 3, 0.617 V | 1.686 V | -120.7 | -124.2 | -133.4 | -124.2 | -139.5 | -135.8 |
+| tt | 2.4400 GHz | 3, 3, 1.034 V | 1.698 V | -119.4 | -124.0 | -131.6 | -122.2 | -136.9 | -133.2 |
+| tt | 2.4835 GHz | 2, 3, 0.910 V | 1.714 V | -119.1 | -123.8 | -131.7 | -121.5 | -137.5 | -133.8 |
+| ss_cold | 2.4000 GHz | 2, 3, 1.047 V | 1.501 V | -119.3 | -125.3 | -132.8 | -121.9 | -133.5 | -128.7 |
+| ss_cold | 2.4400 GHz | 1, 3, 0.841 V | 1.521 V | -119.5 | -125.2 | -133.9 | -122.1 | -134.4 | -129.6 |
+| ss_cold | 2.4835 GHz | 0, 3, 0.603 V | 1.542 V | -120.9 | -125.1 | -133.9 | -125.3 | -134.2 | -129.3 |
+| ff_hot | 2.4000 GHz | 6, 4, 1.029 V | 1.828 V | -119.6 | -122.0 | -137.6 | -123.7 | -141.6 | -138.6 |
+| ff_hot | 2.4400 GHz | 5, 4, 0.967 V | 1.843 V | -119.2 | -121.9 | -138.0 | -122.9 | -141.7 | -138.8 |
+| ff_hot | 2.4835 GHz | 4, 3, 0.902 V | 1.847 V | -118.8 | -121.9 | -134.3 | -122.2 | -141.1 | -137.9 |
+
+Phase noise values are in dBc/Hz (model estimate). The worst point across the band is -118.8 dBc/Hz at 2.4835 GHz at ff_hot, 10.8 dB inside the specification's -108 dBc/Hz.
+
+## Bias code
+
+![Amplitude and frequency against bias code](model_codes.png)
+
+`make model-codes` runs the model over all eight bias codes in band 3 at vtune 0.85 V at the three corners, and compares each code with an oscillator run of the macro at that code (run on 72b1723). The core's drive runs there are 24 ns long, 8 ns more than in the model bench, because code 0 had not settled in 16 ns.
+
+| Corner | Frequency, code 0 to 7 | Amplitude (model), code 0 to 7 | Model against the oscillator run |
+|---|---|---|---|
+| tt | 2.4271 to 2.4156 GHz | 1.614 to 1.722 V | -0.044 to +0.104 % in frequency, amplitude within 0.8 % |
+| ss_cold | 2.3233 to 2.3147 GHz (codes 1 to 7) | 1.375 to 1.508 V | +0.029 to +0.137 % in frequency, amplitude within 0.8 % |
+| ff_hot | 2.5347 to 2.5240 GHz | 1.810 to 1.882 V | -0.052 to +0.073 % in frequency, amplitude within 0.8 % |
+
+A higher code gives more nfet current, a larger amplitude and a slightly lower frequency (about 11 MHz from code 0 to 7 at tt). At ss_cold code 0 does not oscillate, in the model or on the transistors, and code 1 holds its oscillation only from a large kick (6 mA for 200 ps, where the tune bench uses 2 mA). Neither is a code of the band table.
 
 ## Device stress
 
@@ -177,21 +216,24 @@ Every thin-oxide device must stay within 1.95 V across any two terminals, over t
 
 | Corner | tune | startup | stress, vtune 0 V and vdd |
 |---|---|---|---|
-| tt | 1.815 V (bank) | 1.813 V (bank) | 1.883 V (varactor) |
-| ss_cold | 1.723 V (bank) | 1.723 V (bank) | 1.789 V (varactor) |
-| ff_hot | 1.912 V (core) | 1.914 V (core) | 1.967 V (varactor), missed |
+| tt | 1.822 V (bank) | 1.821 V (bank) | 1.883 V (varactor) |
+| ss_cold | 1.730 V (bank) | 1.730 V (bank) | 1.788 V (varactor) |
+| ff_hot | 1.915 V (bank) | 1.914 V (bank) | 1.967 V (varactor), missed |
 
-With vtune at 0 V the varactor gate sits at vvar plus about 0.75 of the tank swing, and at ff_hot it reaches 1.967 V from gate to well. Over the specified vtune range of 0.2 to 1.5 V the varactor peak is 1.770 V at ff_hot, so the loop filter should keep vtune within that range while en is high. The design notes record the attempts to remove this case (Varactor gate over 1.95 V with vtune at 0 V).
+With vtune at 0 V the varactor gate sits at vvar plus about 0.75 of the tank swing, and at ff_hot it reaches 1.967 V from gate to well. Over the specified vtune range of 0.2 to 1.5 V the varactor peak is 1.768 V at ff_hot, so the loop filter should keep vtune within that range while en is high. The design notes record the attempts to remove this case (Varactor gate over 1.95 V with vtune at 0 V).
 
 ## Layout
 
-The core, the varactor pair and the bank are drawn by `layout/draw.py` in klayout.db (`make layout`). In the same CI run, `signoff run signoff/tank.toml` found zero DRC errors in each (KLayout deck and Magic) and an LVS match, and extracted them for the figures below. Density and antenna rules are not run. The DAC, vvar reference and buffer are not drawn, and the inductor stays outside the drawn blocks.
+The six leaves are drawn by `layout/draw.py` in klayout.db (`make layout`), with the vvar reference, the DAC and the buffer in `layout/vref.py`, `layout/bias_dac.py` and `layout/buffer.py`. In the same CI run, `signoff run signoff/tank.toml` found zero DRC errors in each (KLayout deck and Magic) and an LVS match, and extracted them for the figures below. Density and antenna rules are not run. The inductor stays outside the drawn leaves.
 
 | Block | Size | Area | Wiring capacitance (extracted) |
 |---|---|---|---|
 | vco_core | 35.77 x 25.12 um | 898.6 um2 | 123.1 fF |
 | vco_varactor | 48.61 x 37.98 um | 1846 um2 | 214.2 fF |
-| vco_bank | 136.2 x 44.4 um | 6047 um2 | 467.9 fF |
+| vco_bank | 136.20 x 44.40 um | 6047 um2 | 464.8 fF |
+| vco_vref | 27.07 x 33.27 um | 900.5 um2 | 71.2 fF |
+| vco_bias_dac | 110.00 x 23.34 um | 2567 um2 | 162.0 fF |
+| vco_buffer | 19.26 x 24.46 um | 471.2 um2 | 41.8 fF |
 
 ![vco_core layout](core_layout.png)
 
@@ -201,27 +243,47 @@ The core has the pfet pair at the top in its n-well, the two coupling MIMs with 
 
 ![vco_bank layout](bank_layout.png)
 
-On its own extraction the bank keeps an on Q of 66.3 at tt, but its on over off capacitance is 2.82 at tt, 3.01 at ss_cold and 2.64 at ff_hot, against the project's limit of 4 (bank_ac in `signoff/tank.toml`). The switch wiring raises the off capacitance. The macro figures above include the bank's extracted tank wiring as a fixed load, but not the wiring on the switch terminals, which lowers the bank step from 43.1 to 38.0 fF at tt (bank_ac). The design notes have the details (Drawn blocks in the macro benches, and Bank on/off ratio below 4 after extraction).
+![vco_vref layout](vref_layout.png)
+
+![vco_bias_dac layout](bias_dac_layout.png)
+
+![vco_buffer layout](buffer_layout.png)
+
+Each leaf also has a row of its own on its extraction in `signoff/tank.toml`:
+
+| Block | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| vco_core | Differential conductance at the operating point, code 4 (core_gm) | at least 2.35 mS | 4.47 mS | 3.37 mS | 4.80 mS |
+| vco_varactor | Swing-averaged span a side, vtune 0.2 to 1.5 V (var_ceff) | at least 110 fF | 135.8 fF | 141.2 fF | 127.8 fF |
+| vco_bank | On Q, all units on (bank_ac) | at least 50 | 66.3 | 61.7 | 62.3 |
+| vco_bank | On over off capacitance (bank_ac, project row) | at least 4 | 2.82, missed | 3.01, missed | 2.64, missed |
+| vco_vref | vvar over vdd (vref_ratio) | 0.6801 to 0.6939 | 0.6868 | 0.6867 | 0.6873 |
+| vco_bias_dac | vbn over vdd at code 3 (dac_code3) | 0.50914 to 0.51943 | 0.5130 | 0.5123 | 0.5145 |
+| vco_bias_dac | vbn over vdd at code 4 (dac_code4) | 0.53514 to 0.54595 | 0.5409 | 0.5397 | 0.5431 |
+| vco_bias_dac | Least rise of vbn between adjacent codes (dac_monotonic) | above 0 | 30.2 mV | 29.3 mV | 30.1 mV |
+| vco_buffer | Output into the divider, 1.6 V differential 2.44 GHz drive through 350 ohm a side (buffer_swing) | at least 400 mVpp | 1755 mVpp | 1883 mVpp | 1649 mVpp |
+
+The bank misses its on over off ratio because the switch wiring raises the off capacitance, and the design notes record the attempts (Bank on/off ratio below 4 after extraction). Its on Q holds.
 
 ## Crossing runs
 
-`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches once at five crossings of the specification's ranges, with the core and varactor extracted as above. The figures come from the run recorded in the design notes (Crossing runs), which has the full table.
+`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches once at five crossings of the specification's ranges, with every drawn leaf extracted as above. The figures come from the run of 3b647be recorded in the design notes (Crossing runs), which has the full table. That run used a 5 ps step in tune and kvco and a 300 ns startup run with a 50 ps seed hold, against 8 ps, 200 ns and 100 ps in the CI run.
 
 | Crossing | Process, vdd, temperature, resistors and MIMs | Lowest f | Highest f | Least overlap | Worst t90 | Pushing | Peak device voltage |
 |---|---|---|---|---|---|---|---|
-| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.0790 GHz | 2.5987 GHz | 21.7 MHz | 58.9 ns | 96.7 MHz/V | 1.749 V |
-| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.2906 GHz | 2.8017 GHz | 31.3 MHz | 27.0 ns | 116.4 MHz/V | 1.764 V |
-| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0678 GHz | 2.5865 GHz | 11.3 MHz | 27.5 ns | 85.3 MHz/V | 2.028 V, missed |
-| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.2975 GHz | 2.8154 GHz | 41.1 MHz | 52.3 ns | 99.7 MHz/V | 1.759 V |
-| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0698 GHz | 2.5879 GHz | 14.0 MHz | 32.1 ns | 81.7 MHz/V | 1.992 V, missed |
+| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.0988 GHz | 2.5713 GHz | 27.3 MHz | 57.5 ns | 97.1 MHz/V | 1.748 V |
+| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.3110 GHz | 2.7660 GHz | 37.8 MHz | 25.5 ns | 116.5 MHz/V | 1.764 V |
+| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0869 GHz | 2.5552 GHz | 17.3 MHz | 27.4 ns | 85.6 MHz/V | 2.028 V, missed |
+| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.3177 GHz | 2.7821 GHz | 47.2 MHz | 47.5 ns | 100.6 MHz/V | 1.760 V |
+| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0893 GHz | 2.5576 GHz | 19.9 MHz | 31.4 ns | 82.1 MHz/V | 1.991 V, missed |
 
-The specification's rows hold at all five. The peak device voltage misses are the varactor with vtune at 0 V, as at ff_hot. Within the vtune range the worst peak is 1.940 V at ff_cold_1v89, the core pfet in band 0. The Kvco ratio misses at four of the five crossings (10.8, 35.2, 9.09 and 9.08, met at ff_hot_rc_high with 4.34).
+The specification's rows hold at all five, with at least 35.2 MHz above 2.52 GHz and 42.3 MHz below 2.36 GHz. The peak device voltage misses are the varactor with vtune at 0 V, as at ff_hot. Within the vtune range the worst peak is 1.941 V at ff_cold_1v89, in the core. The Kvco ratio misses at four of the five crossings (9.97, 31.65, 8.58 and 8.55, met at ff_hot_rc_high with 4.08).
 
 ## Open items
 
 | Item | State |
 |---|---|
-| Kvco greatest over least | 9.49 at ss_cold, missed (project row) |
-| Peak device voltage with vtune at 0 V | 1.967 V at ff_hot, missed (project row) |
-| Bank on over off capacitance, extracted | 2.64 at worst, missed (project row) |
-| Bank extracted inside the macro benches | not yet, the bank's tank wiring stands in as a fixed load |
+| Kvco greatest over least (project row, judged out of reach at review with the specification's varactor) | 9.09 at ss_cold, missed, and 8.55 to 31.65 at four crossings |
+| Peak device voltage with vtune at 0 V (project row, judged out of reach at review with the specification's varactor) | 1.967 V at ff_hot, missed, and 2.028 V at ff_cold_1v89 |
+| Bank on over off capacitance, extracted (project row, judged out of reach at review with the extracted switch wiring) | 2.64 at ff_hot, missed |
+| Drawn macro with its tank pins, abstract view and top-level wiring | not drawn yet, the macro netlist carries a 30 fF estimate a tank node |

@@ -159,11 +159,11 @@ We swapped the plate order of XCn in the netlist (`XCn tankn b`), so both MIMs p
 | On over off (bank_ratio, at least 4) | 5.26 | 2.82 at tt, 3.01 at ss_cold, 2.64 at ff_hot | bank_ac |
 | On Q (bank_on_q, at least 50) | 65.3 | 66.3 at tt, 61.7 at ss_cold, 62.3 at ff_hot | bank_ac |
 | Bank area | | 6047 um2 (136.2 x 44.4 um) | signoff run signoff/tank.toml --only drc,lvs,pex |
-| Bank wiring capacitance | | 467.9 fF | same run |
+| Bank wiring capacitance | | 464.8 fF (467.9 fF with the bias-select nfet that was removed later) | same run, and the CI run of 71dfbbc |
 
 The wiring on the tank nets is 62.5 fF on tankp and 63.3 fF on tankn, of which 16.0 fF lies between them and about 4.7 fF lies between each top plate and its own bottom plate outside the capm. The terminal nets carry 21.4 fF each in unit 3, with 7.3 fF from a to b and 5.4 fF to vss. Most of the a to b part lies between the interleaved m1 and li finger columns of the switch. The ratio misses (see Bank on/off ratio below 4 after extraction). The on Q holds at all three corners.
 
-The chain bench was run at tt with both the core and the bank extracted, through a copy of signoff/vco.toml in build/ that gives each its layout with parasitics "c", and every other block as a schematic. It gives 2.3413 GHz and 1.6518 Vpk. The probes on the bank terminals (xvco.xbank.xu0.a) do not resolve against the extracted netlist, which names these nets xu0_a, so the stress bench stops there (stress at tt, same copy), and tune, which has the same probes, was not run.
+The chain bench was run at tt with both the core and the bank extracted, through a copy of signoff/vco.toml in build/ that gives each its layout with parasitics "c", and every other block as a schematic. It gives 2.3413 GHz and 1.6518 Vpk. The probes on the bank terminals (xvco.xbank.xu0.a) do not resolve against the extracted netlist, which names these nets xu0_a, so the stress bench stops there (stress at tt, same copy), and tune, which has the same probes, was not run. The bank now names these nets itself (see Every leaf in the macro benches).
 
 ## Varactor layout
 
@@ -205,13 +205,21 @@ vco_bias_dac (110.00 x 23.34 um) holds the 43 units of the string (17 upper, 12 
 
 vco_buffer (19.26 x 24.46 um) is drawn as two halves mirrored about the tank axis, with its tank buses in line with the core's (2 um wide, 2.5 um either side of the axis). In each half the series and shunt MIMs share one met3 bottom plate, which is the stage's gate, and the folded 56 kohm R_b and the stage's gate line meet on a tee under it. The load resistor stands above the stage. The reference resistor lies on the axis between the two R_b under one implant, with the bias and enable rows above it. The bench (buffer_out) drives the tank ports with a 1.6 V differential 2.44 GHz sine through 350 ohm a side, half the tank's Rp, and the outputs drive the CML divider.
 
+The rows below are from the same CI run (signoff/tank.toml, every leaf on its extraction). vvar stays within 0.05% of its design ratio, and codes 3 and 4 within 0.4% and 0.5%.
+
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-@@LEAF_ROWS@@
+| vco_vref | vvar over vdd, design 0.687 (vref_ratio, 0.6801 to 0.6939) | 1% of design | 0.6868 | 0.6867 | 0.6873 |
+| vco_bias_dac | vbn over vdd at code 3, design 18/35 (dac_code3) | within 1% | 0.5130 | 0.5123 | 0.5145 |
+| vco_bias_dac | vbn over vdd at code 4, design 20/37 (dac_code4) | within 1% | 0.5409 | 0.5397 | 0.5431 |
+| vco_bias_dac | Least rise of vbn from one code to the next (dac_monotonic) | above 0 | 30.2 mV | 29.3 mV | 30.1 mV |
+| vco_buffer | Output into the divider's clock input (buffer_swing) | at least 400 mVpp | 1755 mVpp | 1883 mVpp | 1649 mVpp |
 
 | Block | Area | Wiring capacitance | Run |
 |---|---|---|---|
-@@LEAF_AREAS@@
+| vco_vref | 900.5 um2 (27.07 x 33.27 um) | 71.2 fF | signoff run signoff/tank.toml in the CI run of 71dfbbc |
+| vco_bias_dac | 2567 um2 (110.00 x 23.34 um) | 162.0 fF | same run |
+| vco_buffer | 471.2 um2 (19.26 x 24.46 um) | 41.8 fF | same run |
 
 ## Every leaf in the macro benches
 
@@ -225,28 +233,44 @@ With every leaf extracted, the bank's switch-terminal wiring enters the macro be
 
 | Corner | Band 7 at vtune 0.2 V | Margin | Band 0 at vtune 1.5 V | Margin | Run |
 |---|---|---|---|---|---|
-@@ENDS_ROWS@@
+| tt | 2.1954 GHz | 164.6 MHz | 2.6600 GHz | 140.0 MHz | tune, CI run of 71dfbbc |
+| ss_cold | 2.0977 GHz | 262.3 MHz | 2.5780 GHz | 58.0 MHz | tune, CI run of 71dfbbc |
+| ff_hot | 2.3021 GHz | 57.9 MHz | 2.7500 GHz | 230.0 MHz | tune, CI run of 71dfbbc |
+| ss_hot_1v71 | 2.0988 GHz | 261.2 MHz | 2.5713 GHz | 51.3 MHz | make crossings on 3b647be |
+| ff_hot_1v71 | 2.3110 GHz | 49.0 MHz | 2.7660 GHz | 246.0 MHz | make crossings on 3b647be |
+| ff_cold_1v89 | 2.0869 GHz | 273.1 MHz | 2.5552 GHz | 35.2 MHz | make crossings on 3b647be |
+| ss_cold_rc_low | 2.3177 GHz | 42.3 MHz | 2.7821 GHz | 262.1 MHz | make crossings on 3b647be |
+| ff_hot_rc_high | 2.0893 GHz | 270.7 MHz | 2.5576 GHz | 37.6 MHz | make crossings on 3b647be |
 
-The startup bench seeds the tank with a held random current (trrandom) whose hold time is now 100 ps. At 50 ps the eight bands took 1.31 times the CPU at tt (startup at tt, both runs here), and t90 moved by under 1 ns. The crossing runs below were made with the 50 ps hold.
+The crossing rows above were run with the tune bench's earlier 5 ps step. At the 8 ps step of the CI run every frequency reads about 0.08% (2 MHz) lower, which still leaves over 30 MHz at the top at every crossing.
+
+To keep CI within its time, three benches were shortened after the crossing runs, each checked against the longer run. The startup bench seeds the tank with a held random current (trrandom) whose hold time is now 100 ps, where at 50 ps the eight bands took 1.31 times the CPU at tt for the same t90 within 1 ns (startup at tt, both runs here). It runs 200 ns in place of 300 ns. The 300 ns runs of the first CI run of 72b1723, cut at 200 ns, gave the same t90 in all 24 runs, the final amplitude within 0.03% and the envelope deviation within 0.35 points. The tune and kvco benches run at an 8 ps step in place of 5 ps, over the 19 to 30 ns window, and read every frequency about 0.08% lower with the amplitude within 0.01% (bands 0 and 1 at tt, the model bench's oscillator deck). The crossing runs (Crossing runs, above) were made before all three changes.
 
 ## Model
 
-The model bench (`model` in signoff/vco.toml, command `python3 model/bench.py`) builds the tank at each corner from drive runs of the blocks through the cells that signoff gives it, so the core and varactor are their extraction. Each drive run holds the block's tank ports in antiphase at 2.44 GHz about a common mode, and the fundamental of the differential current over the last 8 settled cycles gives Y_d = G + jwC. The drive runs are the core at codes 3 and 4 at five amplitudes (1.2 to 2.0 V differential peak), its common mode floating on a 2 pF bench capacitor so that the core sets it as in the oscillator; the varactor pair with vco_vref at seven vtune points and four amplitudes; the bank with all units off and all on, which gives the unit on and off (the bank is taken as 1, 2 and 4 units); the buffer; and the inductor and the macro's own tank loads (centring MIMs, wire loads, read from netlist/gotailless_vco.sp) by .ac from 1.8 to 9.6 GHz.
+The model bench (`model` in signoff/vco.toml, command `python3 model/bench.py`) builds the tank at each corner from drive runs of the blocks through the cells that signoff gives it, so every drawn leaf is its extraction. Each drive run holds the block's tank ports in antiphase at 2.44 GHz about a common mode, and the fundamental of the differential current over the last 8 settled cycles gives Y_d = G + jwC. The drive runs are the core at codes 3 and 4 at five amplitudes (1.2 to 2.0 V differential peak), each also with vbn and with the pfet gates 20 mV either side of their value, its common mode floating on a 2 pF bench capacitor so that the core sets it as in the oscillator; the varactor pair with vco_vref at seven vtune points and four amplitudes; the bank with all units off and all on, which gives the unit on and off (the bank is taken as 1, 2 and 4 units); the buffer; and the inductor and the macro's own tank loads (centring MIMs, wire loads, read from netlist/gotailless_vco.sp) by .ac from 1.8 to 9.6 GHz.
 
-The frequency is where Im Y_d is zero, which is f = 1/(2 pi sqrt(L C)) with C the sum of the blocks' capacitance, and the amplitude is where the core's negative G(A) meets the tank loss. We balance the third harmonic as well. The core runs are repeated with a 4% third harmonic at 0 and 90 degrees, which gives its third-harmonic current and how a third-harmonic voltage moves its fundamental current. The model sets the tank's 3f voltage from these and the tank's admittance at 3f, and then solves the fundamental. At each corner it is compared with 24 oscillator runs of the macro (bench/tune.sp's deck stopped at 30 ns, frequency from the last 20 cycles). In the CI run of 62251c4 the worst error is 0.050% at tt, 0.104% at ss_cold (band 5, vtune 0.85 V) and 0.040% at ff_hot, and the amplitude is within 0.84%.
+The frequency is where Im Y_d is zero, which is f = 1/(2 pi sqrt(L C)) with C the sum of the blocks' capacitance, and the amplitude is where the core's negative G(A) meets the tank loss. We balance the third harmonic as well. The core runs are repeated with a 4% third harmonic at 0 and 90 degrees, which gives its third-harmonic current and how a third-harmonic voltage moves its fundamental current. The model sets the tank's 3f voltage from these and the tank's admittance at 3f, and then solves the fundamental. At each corner it is compared with 24 oscillator runs of the macro (bench/tune.sp's deck stopped at 30 ns, frequency from the last 20 cycles). In the CI run of 71dfbbc the worst error is 0.154% at tt, 0.211% at ss_cold and 0.143% at ff_hot (band 0, vtune 0.85 V at tt and ss_cold, 1.5 V at ff_hot), and the amplitude is within 0.81%. The oscillator runs use the tune bench's 8 ps step, which reads the frequency about 0.08% low, and at 5 ps the worst error at tt was 0.069% (model at tt, run here).
 
 The phase noise is an estimate. Charge-injection runs at the 2.44 GHz point (the band whose vtune lies nearest mid-range) put 16 small differential charge steps into the oscillator, 6.6 cycles apart so that their phases fill the cycle,, each giving a phase step read from the zero crossings before and after it, and a twin run with no charge takes out the steps that the settling frequency leaves. A Fourier fit to third order gives the ISF h(x). Quasi-static .noise runs at 16 phases of the cycle hold the tank nodes at their voltages from the run and the gate nodes through 1 H, and read the differential noise current into the tank at 2.44 GHz (white) and at 1 MHz (flicker, each finger as its own source). The white term is the cycle mean of h^2 S_d over 2 (2 pi fm)^2. A .noise run at the operating point gives the noise on the varactor and core gates at 1 MHz, which converts through Kvco and K_bias (K_bias from runs of the core with vbn 20 mV each side of its value).
+
+The core pairs' own flicker noise also reaches the frequency through the common mode. A common shift of the nfet gates (vbn) or of the pfet gates moves the devices' capacitance, and so the frequency, even where the waveform's symmetry leaves the ISF's DC term near zero. The model takes df/dV for each shift from the core runs with the shift (K_bias for the nfet pair, K_pgate for the pfet pair, by solving the oscillator with each shifted core), refers each pair's 1/f generators to a common shift of its gates by a .noise run of the core at its operating point (bench/model/cm_flicker.sp), and converts the density as narrow-band FM, L = K^2 S_v / (2 fm^2). The term is not averaged over the cycle.
 
 | Term at 1 MHz (dBc/Hz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Tank and devices | -124.0 | -125.2 | -121.9 |
-| Flicker | -131.6 | -135.1 | -137.0 |
-| Varactor gates (R_v -123.8, -125.7, -125.5; vvar -127.4, -129.2, -129.2) | -122.1 | -123.8 | -123.9 |
-| NMOS gate bias | -136.9 | -134.9 | -140.7 |
-| Sum | -119.6 | -121.1 | -119.7 |
-| Leeson, same Q and amplitude, measured noise factor | -124.0 | -124.8 | -122.5 |
+| Flicker through the ISF | -131.6 | -133.9 | -138.0 |
+| Varactor gates (R_v -123.9, -124.0, -124.5; vvar -127.4, -127.4, -128.2) | -122.2 | -122.1 | -122.9 |
+| NMOS gate bias | -136.9 | -134.4 | -141.7 |
+| Common-mode flicker (nfet pair -133.4, -129.6, -139.0; pfet pair -147.6, -151.2, -150.9) | -133.2 | -129.6 | -138.8 |
+| Sum | -119.4 | -119.5 | -119.2 |
+| Leeson, same Q and amplitude, measured noise factor | -124.0 | -124.8 | -122.4 |
 
-The model bench takes about 420 s of ngspice CPU and 250 s of wall time a corner for the drive and oscillator runs (three at once) in CI, and about 105 s and 63 s for the phase-noise runs. The fault bank_unit_weight (the fourth unit left on band1) moves the model's agreement to 2.52 to 2.96% at the three corners, because the model keeps the bank's binary weighting.
+The figures are from the model bench of the CI run of 71dfbbc (model estimate). The common-mode term is not under -140 dBc/Hz, so it is part of the sum, which it raises by 0.2 dB at tt and 0.5 dB at ss_cold. The nfet pair gives almost all of it, 17.2 nV/rtHz of input-referred flicker at 1 MHz at tt through K_bias of 17.6 MHz/V. The pfet pair has 2.0 nV/rtHz through K_pgate of 29.0 MHz/V.
+
+In that CI run the model bench took 442 to 449 s of ngspice CPU and 256 to 267 s of wall time a corner for the drive and oscillator runs (three at once), and 207 to 215 s and 128 to 130 s for the phase-noise runs. The shifted pfet-gate runs and the common-mode .noise run add 27 to 55 s of CPU a corner (model at each corner, run here). The fault bank_unit_weight (the fourth unit left on band1, in the schematic and the drawing) moves the model's agreement to 2.44% at tt, 2.69% at ss_cold and 2.24% at ff_hot, because the model keeps the bank's binary weighting.
+
+Two make targets run the model outside CI through bench/model_sweeps.toml. `make phase-noise-band` gives the estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs band 3 at vtune 0.85 V at all eight bias codes against an oscillator run at each code, with its plot doc/model_codes.png. Their tables are in the datasheet (Phase noise, Bias code), from runs on 72b1723.
 
 ## Design failures
 
@@ -268,11 +292,11 @@ Ten equal units under a W = 20 pfet header gave d vvar / d vdd of 0.707 at ss_co
 
 ### Varactor gate over 1.95 V with vtune at 0 V (open)
 
-DR18 in the plan's review predicted that an empty loop filter would overstress the varactor, and the stress bench confirms it. With vtune at 0 V the accumulated gate sits at vvar plus about 0.75 of the tank swing, 1.980 V gate to well at ff_hot (stress at ff_hot) and 2.036 V at ff_cold_1v89 (char.py ends), against 1.95 V. At tt it is 1.894 V. With the core and varactor extracted the stress bench reads 1.967 V at ff_hot (CI run of signoff/vco.toml). The row stands unmet in the pending list with the attempts of the next note, because every change that brought this peak down lost the top of the tuning range at the fast-hot corners.
+DR18 in the plan's review predicted that an empty loop filter would overstress the varactor, and the stress bench confirms it. With vtune at 0 V the accumulated gate sits at vvar plus about 0.75 of the tank swing, 1.980 V gate to well at ff_hot (stress at ff_hot) and 2.036 V at ff_cold_1v89 (char.py ends), against 1.95 V. At tt it is 1.894 V. With the core and varactor extracted the stress bench read 1.967 V at ff_hot (CI run of 62251c4), and with every drawn leaf extracted it still reads 1.967 V (CI run of 71dfbbc), with 2.028 V at ff_cold_1v89 (make crossings). The row stands unmet in the pending list with the attempts of the next note, because every change that brought this peak down lost the top of the tuning range at the fast-hot corners.
 
 ### Kvco flat at the ends of vtune (open)
 
-The kvco bench gives a ratio of greatest to least local Kvco of 5.67 at tt, 9.37 at ss_cold and 4.22 at ff_hot (kvco at each corner), and 30.3 at ff_hot_1v71 and 8.98 at ff_cold_1v89 (char.py ends), against 8. With the core and varactor extracted they are 5.88, 9.49 and 4.05 at tt, ss_cold and ff_hot (CI run of signoff/vco.toml). At ss_cold the bottom of the range is flat (band 7 rises 3.1 MHz from vtune 0.2 to 0.42 V) because the gate never leaves accumulation. At ff_hot_1v71 the top is flat (band 0 rises 1.7 MHz from 1.28 to 1.5 V) because the gate's negative swing reaches inversion, with holes supplied by the source and drain on vtune. The swing-averaged C-V falls only between its inversion minimum and about 0.6 V above the accumulation edge. With vvar proportional to vdd that window can't cover vtune 0.2 to 1.5 V at both 1.71 V corners and also keep vvar plus the accumulated swing under 1.95 V at 1.89 V.
+The kvco bench gives a ratio of greatest to least local Kvco of 5.67 at tt, 9.37 at ss_cold and 4.22 at ff_hot (kvco at each corner), and 30.3 at ff_hot_1v71 and 8.98 at ff_cold_1v89 (char.py ends), against 8. With the core and varactor extracted they were 5.88, 9.49 and 4.05 at tt, ss_cold and ff_hot (CI run of 62251c4), and with every drawn leaf extracted they are 5.63, 9.09 and 3.83 (CI run of 71dfbbc). At ss_cold the bottom of the range is flat (band 7 rises 3.1 MHz from vtune 0.2 to 0.42 V) because the gate never leaves accumulation. At ff_hot_1v71 the top is flat (band 0 rises 1.7 MHz from 1.28 to 1.5 V) because the gate's negative swing reaches inversion, with holes supplied by the source and drain on vtune. The swing-averaged C-V falls only between its inversion minimum and about 0.6 V above the accumulation edge. With vvar proportional to vdd that window can't cover vtune 0.2 to 1.5 V at both 1.71 V corners and also keep vvar plus the accumulated swing under 1.95 V at 1.89 V.
 
 Each attempt below was run on a variant netlist in build/ that was not kept. The first three were screened with the swing-averaged capacitance method of char.py ceff and a tank model fitted to the kvco bench, the others with char.py ends (the kvco and stress benches at a corner). In the 0.72 and 0.85 trials the second tap was an ideal scaled copy of vvar, so they test the bias split and not a divider.
 
