@@ -41,7 +41,7 @@ Each side has six pfet_01v8 devices (W = 14, L = 0.5, nf = 7) with source, drain
 | C_v | cap_mim_m3_1 22.8 x 22.8, 1.05 pF | 3.07 times the accumulated 343 fF a side |
 | R_v | res_high_po 0.35 x 9, 10 kohm | under 5% of Rp seen at the tank |
 | vco_vref | 3 upper and 7 lower units of about 1 kohm, nfet foot switch on en, 1 pF filter | vvar = 0.687 vdd, 2.1 kohm Thevenin |
-| Centring MIM | 18.65 x 18.65, 0.71 pF a side | puts the tt range at 2.197 to 2.662 GHz with every drawn leaf extracted (tune at tt) |
+| Centring MIM | 18.65 x 18.65, 0.71 pF a side | puts the tt range at 2.195 to 2.660 GHz with every drawn leaf extracted (tune at tt, CI run of 71dfbbc) |
 
 The quasi-static C-V of one device (char.py cv, gate ramped against the well) shows the accumulation and inversion edges that the AC coupling keeps apart.
 
