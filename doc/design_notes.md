@@ -325,6 +325,10 @@ With the bank run from its extraction in the macro benches, the wiring on its sw
 
 The first drawing of vco_bias_dac had a W = 20 pfet header. It dropped 33 mV at tt (operating point, schematic), and code 3 read 0.509 of vdd at ss_cold (dac_codes, schematic), more than 1% under its design ratio of 18/35. The header is now W = 30 in six fingers of 5 um, whose drop about cancels the on-resistance of the code switches under vbn, and codes 3 and 4 stay within 0.4% and 0.5% of 18/35 and 20/37 at the three corners (dac_codes, extracted).
 
+### CI over its time with every leaf extracted
+
+The first CI run with every leaf extracted (72b1723) took 40.4 minutes and 281 CPU-minutes, against 30 and 180, and the model bench stopped at its 10-minute time-out at all three corners. The extracted bank, DAC, reference and buffer make every macro run slower, the model bench had gained the pfet-gate runs, and it started last, after about 20 minutes, on a machine already running 16 simulations. The model bench now runs first, with its core drive runs ahead of its oscillator runs and a 20-minute time-out, the tune and kvco benches run at an 8 ps step and the startup bench 200 ns (Every leaf in the macro benches, above). The next CI run (71dfbbc) took 22.9 minutes and 169.0 CPU-minutes. We also tried ngspice's KLU solver for every run, which gave the same oscillator waveforms in about 0.88 of the CPU time (bands 0 and 1 at tt, the model bench's oscillator deck), but ngspice 45 refuses .noise with KLU, so the model's noise runs failed and it was left out.
+
 ### Core stopped at ss_cold with vbn at 0.5 of vdd
 
 With an ideal vbn of 0.5 vdd the first core (C_c 0.3 pF) did not sustain oscillation at ss_cold and vtune 0.2 V, where the tank resistance is lowest. That run was a core bench with an ideal vbn source that is not part of the project. The cause was too little nfet transconductance at that bias. The DAC range now runs from 0.42 to 0.60 of vdd, and the code table above was taken at ss_cold.
