@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/vco.toml
 
-.PHONY: deps chain test signoff char codes layout layout-png crossings datasheet-png \
+.PHONY: deps chain test signoff char codes layout lef top-wiring layout-png crossings datasheet-png \
 	phase-noise-band model-codes
 
 deps:
@@ -45,6 +45,25 @@ crossing-%:
 	  grep -E "^(row|$$bench )" $$log || true; \
 	done; exit $$status
 
+# tuning_ends of signoff/macro.toml at the same five crossings, outside CI, as one table with the
+# runs in build/macro_crossings/. MACRO_FLAGS=--schematic runs the schematic while the macro has
+# no layout.
+MACRO_CROSSINGS_RUNS ?= build/macro_crossings
+MACRO_JOBS ?= $(words $(CROSSINGS))
+MACRO_FLAGS ?=
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
+.PHONY: macro-crossings
+macro-crossings: deps layout
+	@status=0; \
+	$(SIGNOFF) sim bench/macro/crossings.toml tuning_ends --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	  --samples 0 -j $(MACRO_JOBS) $(MACRO_FLAGS) --out $(MACRO_CROSSINGS_RUNS) \
+	  > $(MACRO_CROSSINGS_RUNS).log 2>&1 || { status=1; echo "a row missed or a run failed, see $(MACRO_CROSSINGS_RUNS).log"; }; \
+	$(PYTHON) measure/tuning_ends.py table $(MACRO_CROSSINGS_RUNS)/spec/tuning_ends || status=1; \
+	exit $$status
+
 # the model outside CI at the three corners, one at a time, with the configuration's drawn cells
 # phase-noise estimate at 2.400, 2.44 and 2.4835 GHz, printed as one table
 SWEEP_CORNERS = tt,ss_cold,ff_hot
@@ -68,6 +87,17 @@ model-codes: deps layout
 layout: deps
 	$(PYTHON) layout/draw.py
 
+# bench/top_wiring.sp from the extraction of the macro and of its leaves
+top-wiring: deps layout
+	$(SIGNOFF) extract signoff/macro.toml gotailless_vco
+	$(SIGNOFF) extract signoff/tank.toml vco_core vco_varactor vco_bank vco_buffer
+	$(PYTHON) layout/top_wiring.py
+
+# abstract view of the macro for integration, build/lef/gotailless_vco.lef
+lef: layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/lef.tcl gotailless_vco
+
 layout-png: deps
 	$(PYTHON) layout/draw.py vco_core --png doc/core_layout.png
 	$(PYTHON) layout/draw.py vco_varactor --png doc/varactor_layout.png
@@ -75,6 +105,7 @@ layout-png: deps
 	$(PYTHON) layout/draw.py vco_vref --png doc/vref_layout.png
 	$(PYTHON) layout/draw.py vco_bias_dac --png doc/bias_dac_layout.png
 	$(PYTHON) layout/draw.py vco_buffer --png doc/buffer_layout.png
+	$(PYTHON) layout/draw.py gotailless_vco --png doc/macro_layout.png
 
 # datasheet plots in doc/ from the runs of `make signoff`, or RUNS=another run folder
 datasheet-png: deps

@@ -1,8 +1,6 @@
 * device probes of the stress measurement, named for wrdata after each run
 * Bank units 0 and 3 are the first of band0 and of band2, so one is on while the other is off.
-let vtank = v(xvco.tankp) - v(xvco.tankn)
-let tankp = v(xvco.tankp)
-let tankn = v(xvco.tankn)
+let vtank = v(tankp) - v(tankn)
 let core_gatep = v(xvco.xcore.gatep)
 let core_gaten = v(xvco.xcore.gaten)
 let vbn = v(xvco.vbn)

@@ -1,12 +1,15 @@
 startup: enable edge to a settled envelope, band from the row
 .include ../netlist/gotailless_vco.sp
 .include cml_div2.sp
+.include top_wiring.sp
 
 .param vt = 0.85 dvdd = 0
 .param en_start = 0 en_final = 1 en_at = 5n
 .include drive.sp
 
-Xvco vdd 0 en band0 band1 band2 bias0 bias1 bias2 vtune outp outn gotailless_vco
+Xvco vdd 0 en band0 band1 band2 bias0 bias1 bias2 vtune outp outn tankp tankn gotailless_vco
+Xind tankp tankn vco_inductor
+Xwire tankp tankn outp outn 0 vco_top_wiring
 Xdiv outp outn divp divn vdd_div 0 cml_div2
 Cdp divp 0 10f
 Cdn divn 0 10f
@@ -25,7 +28,7 @@ Cdn divn 0 10f
 .param noise_ts = 100p
 .param noise_sinc = {sin(3.14159265 * 2.45g * noise_ts) / (3.14159265 * 2.45g * noise_ts)}
 .param noise_sigma = {noise_density / sqrt(2 * noise_ts) / noise_sinc}
-Inoise xvco.tankp xvco.tankn dc 0 trrandom(2 {noise_ts} 0 {noise_sigma} 0)
+Inoise tankp tankn dc 0 trrandom(2 {noise_ts} 0 {noise_sigma} 0)
 
 .control
 set num_threads=1

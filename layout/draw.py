@@ -13,6 +13,7 @@ from devices import (PITCH, TEXT, Canvas, gate_line_y, mim, mos_row, moved, plac
                      res_implants, res_serpentine, ring, snap)
 from bias_dac import vco_bias_dac  # noqa: E402
 from buffer import vco_buffer  # noqa: E402
+from macro import gotailless_vco  # noqa: E402
 from vref import vco_vref  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -560,8 +561,9 @@ def vco_varactor(layout):
     return top
 
 
-CELLS = {"vco_core": vco_core, "vco_bank": vco_bank, "vco_varactor": vco_varactor, "vco_vref": vco_vref,
-         "vco_bias_dac": vco_bias_dac, "vco_buffer": vco_buffer}
+LEAVES = {"vco_core": vco_core, "vco_bank": vco_bank, "vco_varactor": vco_varactor, "vco_vref": vco_vref,
+          "vco_bias_dac": vco_bias_dac, "vco_buffer": vco_buffer}
+CELLS = dict(LEAVES, gotailless_vco=lambda layout: gotailless_vco(layout, LEAVES))
 
 
 def build(name):

@@ -19,6 +19,7 @@ CURVE_STEP_V = 0.05
 MID = 1
 OSCILLATION_GROUPS = ((0, 1), (2, 3), (4, 5), (6, 7))
 TUNE_DECK = os.path.join(ROOT, "bench", "tune.sp")
+WIRING_PORTS = ("tankp", "tankn", "outp", "outn", "vss")
 
 # drive runs: step, stop and first saved time
 CORE_TRAN = ("5p", "16n", "9n")
@@ -33,18 +34,31 @@ def sweep(values):
     return " ".join(label(value) for value in values)
 
 
-def fixed_loads(path=os.path.join(ROOT, "netlist", "gotailless_vco.sp"), nodes=("tankp", "tankn", "vss")):
-    """The macro's own elements that sit only on the given nodes (MIMs and wire loads)."""
+def subckt(path, cell):
+    """Ports and body lines of one subcircuit in a netlist."""
     with open(path) as handle:
         text = handle.read()
-    body = re.search(r"^\.subckt gotailless_vco\b.*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
-    if body is None:
-        raise spice.RunError(f"{os.path.basename(path)}: no gotailless_vco subcircuit")
-    lines = []
-    for line in body.group(1).splitlines():
-        words = line.split()
-        if not words or words[0][0] in "*+.":
-            continue
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise spice.RunError(f"{os.path.basename(path)}: no {cell} subcircuit")
+    return match.group(1).split(), match.group(2).splitlines()
+
+
+def elements(body):
+    """Words of each element line, comments and control lines left out."""
+    for line in body:
+        words = line.split("$")[0].split()
+        if words and words[0][0] not in "*+.":
+            yield words
+
+
+def centring_loads(path=spice.MACRO):
+    """The macro's own capacitors and MIMs on the wiring ports, which must hold a MIM on each
+    tank pin."""
+    _, body = subckt(path, "gotailless_vco")
+    lines, pins = [], set()
+    for words in elements(body):
         kind = words[0][0].upper()
         if kind == "X":
             positional = [word for word in words[1:] if "=" not in word]
@@ -53,11 +67,39 @@ def fixed_loads(path=os.path.join(ROOT, "netlist", "gotailless_vco.sp"), nodes=(
             terminals, cell = words[1:3], None
         if kind not in "XC" or (cell or "").startswith("vco_"):
             continue
-        if set(terminals) <= set(nodes):
-            lines.append(line.split("$")[0].rstrip())
-    if not lines:
-        raise spice.RunError(f"{os.path.basename(path)}: no fixed loads found on {', '.join(nodes)}")
-    return "\n".join(lines)
+        if not set(terminals) <= set(WIRING_PORTS):
+            continue
+        lines.append(" ".join(words))
+        pins.update(terminals)
+    missing = [pin for pin in ("tankp", "tankn") if pin not in pins]
+    if missing:
+        raise spice.RunError(f"{os.path.basename(path)}: no centring MIM on {', '.join(missing)}")
+    return lines
+
+
+def wire_loads(path=spice.TOP_WIRING):
+    """The capacitors of vco_top_wiring, which must load every port but vss."""
+    name = os.path.basename(path)
+    ports, body = subckt(path, "vco_top_wiring")
+    if tuple(ports) != WIRING_PORTS:
+        raise spice.RunError(f"{name}: vco_top_wiring ports {' '.join(ports)}, "
+                             f"{' '.join(WIRING_PORTS)} expected")
+    lines, loaded = [], set()
+    for words in elements(body):
+        if words[0][0].upper() != "C" or len(words) != 4 or not set(words[1:3]) <= set(ports):
+            raise spice.RunError(f"{name}: {' '.join(words)} is not a capacitor between its ports")
+        lines.append(" ".join(words))
+        loaded.update(words[1:3])
+    missing = [port for port in ports if port != "vss" and port not in loaded]
+    if missing:
+        raise spice.RunError(f"{name}: no wire load on {', '.join(missing)}")
+    return lines
+
+
+def fixed_loads(macro=spice.MACRO, wiring=spice.TOP_WIRING):
+    """Fixed loads of the tank and the buffer outputs as element lines on the ports of
+    vco_top_wiring: the macro's centring MIMs, then the top-level wire loads."""
+    return "\n".join(centring_loads(macro) + wire_loads(wiring))
 
 
 def oscillation_body(bands):
@@ -68,6 +110,7 @@ def oscillation_body(bands):
     edits = [
         (r"^\.include \.\./netlist/gotailless_vco\.sp\n", ""),
         (r"^\.include cml_div2\.sp\n", ""),
+        (r"^\.include top_wiring\.sp\n", ""),
         (r"^\.include drive\.sp$", f".include {bench}/drive.sp"),
         (r"^(\s*foreach band) 0 1 2 3 4 5 6 7$", r"\1 " + " ".join(str(band) for band in bands)),
         (r"^(\s*)(tran .*)$", r"\1save vdd#branch\n\1\2"),
@@ -85,16 +128,10 @@ def oscillation_body(bands):
 
 def core_subckt(path):
     """Ports and body lines of vco_core in a cell netlist."""
-    with open(path) as handle:
-        text = handle.read()
-    match = re.search(r"^\.subckt\s+vco_core\s+(.*?)$(.*?)^\.ends", text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if match is None:
-        raise spice.RunError(f"{os.path.basename(path)}: no vco_core subcircuit")
-    ports = match.group(1).split()
+    ports, body = subckt(path, "vco_core")
     if ports[:2] != ["tankp", "tankn"]:
         raise spice.RunError(f"{os.path.basename(path)}: vco_core ports {' '.join(ports)}")
-    return ports, match.group(2).splitlines()
+    return ports, body
 
 
 def _mosfet(words, kind):

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATES = os.path.join(ROOT, "bench", "model")
 MACRO = os.path.join(ROOT, "netlist", "gotailless_vco.sp")
 DIVIDER = os.path.join(ROOT, "bench", "cml_div2.sp")
+TOP_WIRING = os.path.join(ROOT, "bench", "top_wiring.sp")
 
 # ngspice exits 0 after some failures, so its log is read as well
 FAILURES = re.compile(r"^(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted"
@@ -80,7 +81,7 @@ def deck(corner, name, title, values=None, macro=False, run=None):
         raise RunError(f"{name}.sp: no value for {', '.join(left)}")
     includes = [corner.header, corner.netlist]
     if macro:
-        includes += [MACRO, DIVIDER]
+        includes += [MACRO, TOP_WIRING, DIVIDER]
     text = "\n".join([title] + [f".include {path}" for path in includes] + [body, ""])
     with open(os.path.join(corner.folder, f"{run}.sp"), "w") as handle:
         handle.write(text)

@@ -31,7 +31,7 @@ class CharError(Exception):
 
 # running
 
-# leaf cells of the macro, which signoff supplies to its benches and these runs include
+# leaf cells of the macro and the tank inductor, as signoff supplies them to its benches
 CELLS = ["gotailless_vco", "vco_core", "vco_bias_dac", "vco_inductor", "vco_varactor", "vco_vref",
          "vco_bank", "vco_buffer"]
 
@@ -334,8 +334,7 @@ def ends(corners, netlist, out):
 
 def kick_noise(netlist, out):
     """Tank current noise density at resonance in each band, core off, at tt."""
-    loads = fixed_loads(nodes=("tankp", "tankn", "outp", "outn", "vss"))
-    folder = simulate(("kick_noise.sp", "tt", "bands", {}, {"LOADS": loads}, netlist, out))
+    folder = simulate(("kick_noise.sp", "tt", "bands", {}, {"LOADS": fixed_loads()}, netlist, out))
     print("kick_noise.sp at tt, tank current noise at resonance with the core off")
     print(f"{'band':>4} {'f GHz':>7} {'pA/rtHz':>8} {'Rp ohm':>7}")
     rows = []

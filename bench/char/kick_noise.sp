@@ -10,7 +10,7 @@ kick_noise: tank noise current density, the seed of the start-up bench
 .param band = 0 vt = 0.85 dvdd = 0 en_start = 1 en_final = 1 en_at = 1n
 .include ../drive.sp
 
-* the macro's own centring MIMs and wire loads, written in by char.py from the macro netlist
+* the macro's centring MIMs and its top-level wire loads, written in by char.py
 .subckt macro_loads tankp tankn outp outn vss
 @LOADS@
 .ends

@@ -6,7 +6,9 @@ noise_low: low-frequency noise on the varactor and core gates
 * the point's own bias code, which overrides the band's from codes.sp
 .param code = @CODE@
 
-Xvco vdd 0 en band0 band1 band2 bias0 bias1 bias2 vtune outp outn gotailless_vco
+Xvco vdd 0 en band0 band1 band2 bias0 bias1 bias2 vtune outp outn tankp tankn gotailless_vco
+Xind tankp tankn vco_inductor
+Xwire tankp tankn outp outn 0 vco_top_wiring
 Xdiv outp outn divp divn vdd_div 0 cml_div2
 Cdp divp 0 10f
 Cdn divn 0 10f

@@ -6,7 +6,9 @@ noise_phase: tank noise current at held phases of the cycle
 * the point's own bias code, which overrides the band's from codes.sp
 .param code = @CODE@
 
-Xvco vdd 0 en band0 band1 band2 bias0 bias1 bias2 vtune outp outn gotailless_vco
+Xvco vdd 0 en band0 band1 band2 bias0 bias1 bias2 vtune outp outn tankp tankn gotailless_vco
+Xind tankp tankn vco_inductor
+Xwire tankp tankn outp outn 0 vco_top_wiring
 Xdiv outp outn divp divn vdd_div 0 cml_div2
 Cdp divp 0 10f
 Cdn divn 0 10f
@@ -15,8 +17,8 @@ Cdn divn 0 10f
 Vquiet vtune 0 {vt}
 
 * tank held at the instantaneous voltages, its short-circuit noise currents sensed
-Vhp xvco.tankp 0 dc 0 ac 1
-Vhn xvco.tankn 0 dc 0
+Vhp tankp 0 dc 0 ac 1
+Vhn tankn 0 dc 0
 
 * Gates are held through 1 H, which fixes their operating point and leaves them free at
 * 1 MHz and above, so their own resistors and couplings still act.

@@ -10,10 +10,8 @@ Xbank bank_p bank_n band0 band1 band2 en vdd 0 vco_bank
 Vbp bank_p cm sin(0 {amp / 2} @FREQ@ 0 0 0)
 Vbn bank_n cm sin(0 {amp / 2} @FREQ@ 0 0 180)
 
-* buffer into the divider, with the macro's output wire loads
+* buffer into the divider, its outputs loaded by Xfixed below
 Xbuf buf_p buf_n en outp outn vdd 0 vco_buffer
-Cwop outp 0 10f
-Cwon outn 0 10f
 Xdiv outp outn divp divn vdd_div 0 cml_div2
 Cdp divp 0 10f
 Cdn divn 0 10f
@@ -21,13 +19,15 @@ Vfp buf_p cm sin(0 {amp / 2} @FREQ@ 0 0 0)
 Vfn buf_n cm sin(0 {amp / 2} @FREQ@ 0 0 180)
 
 * inductor and fixed loads, small signal
-.subckt model_fixed tankp tankn vss
+* Xfixed also holds the output wire loads on outp and outn, which the ac currents of
+* fix_p and fix_n do not see.
+.subckt model_fixed tankp tankn outp outn vss
 @FIXED@
 .ends
 Xind ind_p ind_n vco_inductor
 Vip ind_p cm dc 0 ac 0.5
 Vin ind_n cm dc 0 ac 0.5 180
-Xfixed fix_p fix_n 0 model_fixed
+Xfixed fix_p fix_n outp outn 0 model_fixed
 Vxp fix_p cm dc 0 ac 0.5
 Vxn fix_n cm dc 0 ac 0.5 180
 
