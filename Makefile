@@ -105,7 +105,7 @@ layout-png: deps
 	$(PYTHON) layout/draw.py vco_vref --png doc/vref_layout.png
 	$(PYTHON) layout/draw.py vco_bias_dac --png doc/bias_dac_layout.png
 	$(PYTHON) layout/draw.py vco_buffer --png doc/buffer_layout.png
-	$(PYTHON) layout/draw.py gotailless_vco --png doc/macro_layout.png
+	$(PYTHON) layout/draw.py gotailless_vco --png doc/macro_layout.png --width 1100
 
 # datasheet plots in doc/ from the runs of `make signoff`, or RUNS=another run folder
 datasheet-png: deps

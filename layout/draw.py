@@ -579,14 +579,34 @@ def build(name):
 
 
 def picture(gds, png, width=720):
-    """PNG of a GDS with the kit's layer colours."""
+    """PNG of a GDS with the kit's layer colours and the top cell's own labels."""
     import klayout.lay as lay
 
+    # only the top cell's labels, drawn large in a scalable font
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    for cell in layout.each_cell():
+        for layer in layout.layer_indexes():
+            for shape in list(cell.shapes(layer).each(db.Shapes.STexts)):
+                if cell.cell_index() != top.cell_index():
+                    cell.shapes(layer).erase(shape)
+                else:
+                    # upright along the top and bottom edges, where the pins stand close together
+                    text = shape.text
+                    text.size = int(top.bbox().width() / 90)
+                    if min(abs(text.y - top.bbox().top), abs(text.y - top.bbox().bottom)) < text.size:
+                        text.trans = db.Trans(db.Trans.R90, text.trans.disp)
+                    shape.text = text
     view = lay.LayoutView()
-    view.load_layout(gds)
+    index = view.create_layout(False)
+    view.cellview(index).layout().assign(layout)
+    view.select_cell(view.cellview(index).layout().top_cell().cell_index(), index)
+    view.set_config("text-font", "1")
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
-    box = view.active_cellview().layout().top_cell().dbbox().enlarged(0.5, 0.5)
+    box = top.dbbox()
+    box = box.enlarged(0.06 * box.width(), 0.1 * box.height())
     view.zoom_box(box)
     view.save_image(png, width, int(width * box.height() / box.width()))
 
@@ -603,11 +623,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     parser.add_argument("--png", help="also write a picture of the first cell here")
+    parser.add_argument("--width", type=int, default=720, help="picture width in pixels")
     args = parser.parse_args()
     for index, name in enumerate(args.cells):
         gds = build(name)
         if args.png and index == 0:
-            picture(gds, args.png)
+            picture(gds, args.png, args.width)
 
 
 if __name__ == "__main__":
