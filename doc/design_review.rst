@@ -1,7 +1,7 @@
 Design review
 =============
 
-The faults that the design review found in the plan, with the case that shows each one, its severity, the fix and the test or run that covers it. Runs marked built exist in the project. Those marked not built yet belong to the drawn macro or the automatic band search, which come later. R2.1 and R2.2 came from a second reading of the plan, DR15 on from the review of the AC-coupled varactor, and DR20 on from the review of the drawn leaves.
+The faults that the design review found in the plan, with the case that shows each one, its severity, the fix and the test or run that covers it. Runs marked built exist in the project. Those marked not built yet belong to the automatic band search, which comes later. R2.1 and R2.2 came from a second reading of the plan, DR15 on from the review of the AC-coupled varactor, and DR20 on from the review of the drawn leaves.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - With vtune at 0 V the gate-to-well voltage reaches 1.97 V at ff, -40 C, 1.89 V
      - Stress checked with vtune at 0 V and at vdd
-     - the stress bench (built): 1.967 V at ff_hot and 2.028 V at ff_cold_1v89 (make crossings), so the case holds and stands in the pending list with the attempts in the design notes
+     - the stress bench (built): 1.966 V at ff_hot (CI run of 4247b71) and 2.029 V at ff_cold_1v89 (make crossings on 808d30f), so the case holds and stands in the pending list with the attempts in the design notes
    * - DR19
      - moderate
      - A two-nfet stack for vvar moves against the C-V at the corners
@@ -121,7 +121,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - The bank's switch-terminal wiring, about 36 fF differential in band 0, was not yet in the macro benches, and would pull the top of the range to about 2.52 GHz at ss_cold
      - Re-centre once every leaf runs from its extraction, keeping 20 MHz at both ends at every corner and crossing
-     - coverage_high and coverage_low with every leaf extracted (built), 2.5780 GHz at ss_cold and 2.3021 GHz at ff_hot, at least 57.9 MHz inside the limits after the centring MIMs went from 19.2 to 18.65 um; make crossings (built), 35.2 MHz above 2.52 GHz at ff_cold_1v89 and 42.3 MHz below 2.36 GHz at ss_cold_rc_low, with every binding row met; the macro's two-point tuning-ends deck at the crossings is not built yet
+     - coverage_high and coverage_low with every leaf extracted and the macro's extracted top-level loads (built), 2.5828 GHz at ss_cold and 2.3018 GHz at ff_hot in the CI run of 4247b71; make crossings on 808d30f (built), 37.9 MHz above 2.52 GHz at ff_cold_1v89 and 44.2 MHz below 2.36 GHz at ss_cold_rc_low, with every binding row met; the drawn macro's tuning-ends deck on its full extraction (built), at least 38.1 MHz above 2.52 GHz and 44.0 MHz below 2.36 GHz at the five crossings (make macro-crossings on 808d30f) after the centring MIMs gave up the excess of the extracted top-level parasitics, 18.65 to 18.30 um
    * - DR21
      - serious
      - At ss_cold channel 2420 falls to band 1 at vtune near 0.22 V, and between bands 4 and 7 the midpoint lies about 1 MHz under the upper band's reach
@@ -136,17 +136,17 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - Extracted leaves everywhere take CI past 30 minutes on 8 cores
      - Configurations side by side, the tune bench shortened to its measured window, one shared probe list, a CPU table with measured times
-     - the CI log gives each configuration's time and the README its total (built), 22.9 minutes and 169.0 CPU-minutes on 8 cores for the CI run of 71dfbbc, with the startup run at 200 ns and the tune and kvco steps at 8 ps
+     - the CI log gives each configuration's time and the README its total (built), 20.9 minutes and 153.0 CPU-minutes on 8 cores for the CI run of 4247b71, with the startup run at 200 ns and the tune and kvco steps at 8 ps
    * - DR24
      - moderate
      - Ideal wire loads in the macro subcircuit fail LVS once the macro is drawn, and a probe two levels into a drawn cell does not resolve
      - Wiring loads in a bench-side subcircuit, probes on named nets and pins
-     - the bank's switch terminals are named nets of vco_bank (a0 to a6, b0 to b6) and the tune, startup and stress benches probe them on the extraction (built); the bench-side loads and the drawn macro's LVS are not built yet
+     - the bank's switch terminals are named nets of vco_bank (a0 to a6, b0 to b6) and the tune, startup and stress benches probe them on the extraction (built); the macro's schematic holds only the drawn leaves and centring MIMs and matches its layout in signoff/macro.toml (built), the top-level parasitics are the bench-side subcircuit vco_top_wiring, written from the extraction by make top-wiring (built), and the macro's own row probes only its pins (built)
    * - DR25
      - moderate
      - The bank and buffer faults patched only schematics, which would fail the match once those blocks run from extraction
      - A fault in a drawn block patches its drawing and its schematic together and is rebuilt by its build command
-     - signoff's faults check (built): bank_unit_weight caught by model_agreement and buffer_input_phase by function_tt, each with its layout redrawn, model_agreement at 2.24 to 2.69% and a divider ratio of 2.212
+     - signoff's faults check (built): bank_unit_weight caught by model_agreement and buffer_input_phase by function_tt, each with its layout redrawn, model_agreement at 2.24 to 2.70% and a divider ratio of 2.224 in the CI run of 4247b71
    * - DR26
      - moderate
      - A missing or stopped divider output, a stale count or a target out of range runs the search to band 0 or 7 with no flag, and a 12-bit count wraps in band 0 at ff_hot

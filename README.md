@@ -3,26 +3,30 @@
 gotailless-vco is a 2.4 GHz LC VCO hard macro on SKY130 (sky130A) for the fractional-N synthesizer of a 2.4 GHz wireless microcontroller. The core is a tail-less complementary cross-coupled pair. The pfet pair is DC-coupled and sets the tank common mode. The nfet gates are AC-coupled from the opposite tank node and biased from a 3-bit resistor-string DAC, so each capacitor band runs at its own bias code and the lossy low bands get more current than the high ones. The tank has AC-coupled pfet_01v8 accumulation varactors biased from their own reference (vvar), a 3-bit switched MIM bank and a lumped 5 nH inductor. A pseudo-differential buffer drives the clock input of a CML divide-by-2.
 
 ```
-  bias[2:0] --> [vco_bias_dac] --vbn--> [vco_core] <-- en        [vco_buffer] --> outp, outn
-  en -------------^                        |    |                   ^     ^        (bench: CML /2)
-                                 tankp ====+====+===================+=====|=====+======+
-                                 tankn ====+====+=========================+=====+======+
-                                           |                                    |      |
-                          [vco_inductor] --+                   band[2:0], en -> [vco_bank]
-                           5 nH, Q = 10                             vtune ----> [vco_varactor]
-                                                  en -> [vco_vref] --vvar--------^
+  +-- gotailless_vco, drawn macro, 188.5 x 132.8 um --------------------------+
+  | bias[2:0] --> [vco_bias_dac] --vbn--> [vco_core] <-- en   [vco_buffer] ---+--> outp, outn
+  | en -------------^                        |    |              ^     ^      |    (bench: CML /2)
+  |                               tankp =====+====|==============+=====|==+===+==> tankp --+
+  |                               tankn ==========+====================+=|+===+==> tankn --+
+  |                                                                      ||   |            |
+  |   band[2:0], en -----------------------------------> [vco_bank] -----++   |      [vco_inductor]
+  |   vtune -------------------------------------------> [vco_varactor] --+   |       5 nH, Q = 10
+  |   en -> [vco_vref] --vvar---------------------------------^               |       outside the macro
+  |   centring MIMs, 0.68 pF from each tank node to vss                       |
+  +---------------------------------------------------------------------------+
 ```
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.8 V (1.71 to 1.89 V), ground |
-| en | input | enable, active high. Low pulls vbn to ground and turns off the DAC string, the bank reference, vvar and the buffer bias |
-| band0..band2 | input | capacitor band, the number of units switched in (0 is the top band, 7 the lowest) |
-| bias0..bias2 | input | nfet gate-bias code, 0.42 (code 0) to 0.60 (code 7) of vdd. Each band has one fixed code, below |
-| vtune | input | varactor control, 0.2 to 1.5 V. Frequency rises with vtune in every band |
-| outp, outn | output | buffer outputs into the divider's clock input |
+| Pin | Direction | Function | Place |
+|---|---|---|---|
+| vdd, vss | supply | 1.8 V (1.71 to 1.89 V), ground | met4 straps across the macro, 2.5 um wide |
+| en | input | enable, active high. Low pulls vbn to ground and turns off the DAC string, the bank reference, vvar and the buffer bias | met3, top edge |
+| band0..band2 | input | capacitor band, the number of units switched in (0 is the top band, 7 the lowest) | met3, top edge |
+| bias0..bias2 | input | nfet gate-bias code, 0.42 (code 0) to 0.60 (code 7) of vdd. Each band has one fixed code, below | met3, top edge |
+| vtune | input | varactor control, 0.2 to 1.5 V. Frequency rises with vtune in every band | met3, top edge |
+| outp, outn | output | buffer outputs into the divider's clock input | met3, top edge |
+| tankp, tankn | analog | the tank inductor's two ends. The inductor (5 nH, Q of 10 at 2.44 GHz) is placed outside the macro | met5, right edge, 10 um each |
 
 ## Bias code of each band
 
@@ -34,31 +38,31 @@ The codes are fixed at design, with no per-part trim. Each is the lowest code th
 
 ## Results
 
-The figures below are from one CI run of `signoff run signoff/vco.toml` on commit 71dfbbc (benches under `bench/`, measured by `measure/`, the model under `model/`). Every drawn leaf (core, varactor pair, bank, vvar reference, bias DAC and buffer) is simulated from its C-only extraction. Only the inductor, a lumped model that is not drawn, is a schematic, so signoff ends with "Schematic of vco_inductor" and reports these rows "on the schematic". The worst of the three corners is given with the corner where it falls.
+The figures below are from one CI run of `signoff run signoff/vco.toml` on commit 4247b71 (benches under `bench/`, measured by `measure/`, the model under `model/`). Every drawn leaf (core, varactor pair, bank, vvar reference, bias DAC and buffer) is simulated from its C-only extraction. Only the inductor, a lumped model that is not drawn, is a schematic, so signoff ends with "Schematic of vco_inductor" and reports these rows "on the schematic". The worst of the three corners is given with the corner where it falls.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Lowest frequency, every band, vtune 0.2 to 1.5 V (tune) | at most 2.36 GHz | 2.1954 GHz | 2.0977 GHz | 2.3021 GHz |
-| Highest frequency (tune) | at least 2.52 GHz | 2.6600 GHz | 2.5780 GHz | 2.7500 GHz |
-| Least band overlap (tune) | at least 10 MHz | 32.8 MHz | 28.8 MHz | 36.0 MHz |
-| Least buffer output into the divider (tune) | at least 400 mVpp | 1737 mVpp | 1674 mVpp | 1746 mVpp |
-| Start-up t90, worst band (startup) | at most 150 ns | 35.1 ns | 77.5 ns | 20.4 ns |
-| Envelope deviation after start-up, worst band (startup) | at most 5% | 0.80% | 1.25% | 1.00% |
+| Lowest frequency, every band, vtune 0.2 to 1.5 V (tune) | at most 2.36 GHz | 2.1967 GHz | 2.1003 GHz | 2.3018 GHz |
+| Highest frequency (tune) | at least 2.52 GHz | 2.6624 GHz | 2.5828 GHz | 2.7496 GHz |
+| Least band overlap (tune) | at least 10 MHz | 32.9 MHz | 28.9 MHz | 36.0 MHz |
+| Least buffer output into the divider (tune) | at least 400 mVpp | 1755 mVpp | 1695 mVpp | 1763 mVpp |
+| Start-up t90, worst band (startup) | at most 150 ns | 34.7 ns | 77.5 ns | 20.3 ns |
+| Envelope deviation after start-up, worst band (startup) | at most 5% | 0.96% | 1.33% | 0.99% |
 | Supply current, band 7 (idd) | at most 9 mA at tt | 3.71 mA | | |
-| Supply current, band 0 (idd, stretch) | at most 4 mA at tt | 3.33 mA | | |
-| Pushing, band 3, vtune 0.85 V (pushing) | at most 120 MHz/V | 96.4 MHz/V | 79.4 MHz/V | 98.0 MHz/V |
+| Supply current, band 0 (idd, stretch) | at most 4 mA at tt | 3.32 mA | | |
+| Pushing, band 3, vtune 0.85 V (pushing) | at most 120 MHz/V | 96.7 MHz/V | 79.9 MHz/V | 97.9 MHz/V |
 | VCO over divider frequency (chain) | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 |
-| Least rise of f over a half vtune range (tune) | at least 10 MHz | 31.0 MHz | 21.7 MHz | 38.1 MHz |
-| Least local Kvco, bands 0 and 7, seven vtune points (kvco) | above 0 | 21.5 MHz/V | 13.7 MHz/V | 30.4 MHz/V |
+| Least rise of f over a half vtune range (tune) | at least 10 MHz | 31.1 MHz | 21.7 MHz | 38.1 MHz |
+| Least local Kvco, bands 0 and 7, seven vtune points (kvco) | above 0 | 21.6 MHz/V | 13.7 MHz/V | 30.4 MHz/V |
 | Greatest over least local Kvco (kvco) | at most 8 | 5.63 | 9.09, missed | 3.83 |
 | Peak device voltage, kicked (tune) | at most 1.95 V | 1.822 V | 1.730 V | 1.915 V |
 | Peak device voltage during start-up (startup) | at most 1.95 V | 1.821 V | 1.730 V | 1.914 V |
-| Peak device voltage, band 0, vtune at 0 V and at vdd (stress) | at most 1.95 V | 1.883 V | 1.788 V | 1.967 V, missed |
-| Phase noise at 1 MHz from 2.44 GHz, model estimate (model) | at most -108 dBc/Hz | -119.4 dBc/Hz | -119.5 dBc/Hz | -119.2 dBc/Hz |
-| Phase noise, model estimate (model, stretch) | at most -114 dBc/Hz | -119.4 dBc/Hz | -119.5 dBc/Hz | -119.2 dBc/Hz |
-| Model against transistors, frequency, 24 points (model) | at most 1% | 0.154% | 0.211% | 0.143% |
+| Peak device voltage, band 0, vtune at 0 V and at vdd (stress) | at most 1.95 V | 1.883 V | 1.789 V | 1.966 V, missed |
+| Phase noise at 1 MHz from 2.44 GHz, model estimate (model) | at most -108 dBc/Hz | -119.4 dBc/Hz | -119.7 dBc/Hz | -119.2 dBc/Hz |
+| Phase noise, model estimate (model, stretch) | at most -114 dBc/Hz | -119.4 dBc/Hz | -119.7 dBc/Hz | -119.2 dBc/Hz |
+| Model against transistors, frequency, 24 points (model) | at most 1% | 0.154% | 0.212% | 0.143% |
 
-The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 32.77 MHz and the least output swing 1663 mVpp. The three missed rows are the project's own. The review judged them out of reach with the specification's varactor and the extracted bank wiring, and they stand in `signoff/pending` with three recorded attempts each (doc/attempts/, and the design notes' open design failures). The phase noise is the model's estimate, labelled as one. The model (`model/`, the `model` bench) builds the tank from drive runs of each block at the corner, solves for frequency and amplitude by harmonic balance of the fundamental and third harmonic, and is held to 24 oscillator runs of the macro at each corner. Its phase noise weights quasi-static .noise runs at 16 phases of the cycle by the impulse sensitivity function from charge-injection runs, and adds the low-frequency noise on the varactor and core gates through the Kvco and K_bias it measures, and each core pair's flicker through a common shift of its gates. The terms at each corner, and the estimate across the band, are in the datasheet, Phase noise.
+The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 32.81 MHz and the least output swing 1680 mVpp. The three missed rows are the project's own. The review judged them out of reach with the specification's varactor and the extracted bank wiring, and they stand in `signoff/pending` with three recorded attempts each (doc/attempts/, and the design notes' open design failures). The phase noise is the model's estimate, labelled as one. The model (`model/`, the `model` bench) builds the tank from drive runs of each block at the corner, solves for frequency and amplitude by harmonic balance of the fundamental and third harmonic, and is held to 24 oscillator runs of the macro at each corner. Its phase noise weights quasi-static .noise runs at 16 phases of the cycle by the impulse sensitivity function from charge-injection runs, and adds the low-frequency noise on the varactor and core gates through the Kvco and K_bias it measures, and each core pair's flicker through a common shift of its gates. The terms at each corner, and the estimate across the band, are in the datasheet, Phase noise.
 
 The drawn leaves alone, on their extraction (`signoff run signoff/tank.toml`, zero DRC errors in the KLayout deck and Magic, LVS match for all six):
 
@@ -74,7 +78,7 @@ The drawn leaves alone, on their extraction (`signoff run signoff/tank.toml`, ze
 | vco_bias_dac | Least rise of vbn between adjacent codes (dac_codes) | above 0 | 30.2 mV | 29.3 mV | 30.1 mV |
 | vco_buffer | Output into the divider, 1.6 V differential 2.44 GHz drive (buffer_out) | at least 400 mVpp | 1755 mVpp | 1883 mVpp | 1649 mVpp |
 
-Three planted faults are caught by their own rows: buffer_input_phase (the tankn input MIM tied to tankp, in the schematic and the drawing) by function_tt with a divider ratio of 2.212, bank_unit_weight (the fourth bank unit on band1, in the schematic and the drawing) by model_agreement at 2.24 to 2.69%, and core_pfet_gate_side (the core pfet gate lines strapped to the tank bus on their own side, in the drawing only) by the LVS of signoff/tank.toml.
+Three planted faults are caught by their own rows: buffer_input_phase (the tankn input MIM tied to tankp, in the schematic and the drawing) by function_tt with a divider ratio of 2.224, bank_unit_weight (the fourth bank unit on band1, in the schematic and the drawing) by model_agreement at 2.24 to 2.70%, and core_pfet_gate_side (the core pfet gate lines strapped to the tank bus on their own side, in the drawing only) by the LVS of signoff/tank.toml.
 
 ## Set-up and use
 
@@ -83,17 +87,25 @@ Three planted faults are caught by their own rows: buffer_input_phase (the tankn
     make chain      # main job: installs the Python packages, draws the layout, then runs the chain bench at tt and prints the VCO frequency and divider ratio
     make test       # installs the Python packages and runs the measurement and model tests
 
-`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout (`make layout`, which writes build/gds/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes).
+`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout and writes the macro's LEF (`make lef`, which writes build/gds/ and build/lef/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, `make lef` writes the macro's abstract view to build/lef/, `make top-wiring` rewrites bench/top_wiring.sp from the extraction of the macro and its leaves, `make macro-crossings` runs the macro's tuning-ends deck on its full extraction at the five crossings, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes).
 
-On this machine (8 cores) the CI run of 71dfbbc took 22.9 minutes of wall time and 169.0 CPU-minutes of user time: `make test` and `make layout` first, then `signoff run signoff/tank.toml` (87 s on two cores) beside `signoff run signoff/vco.toml` (1330 s on eight). A machine with 2 cores would need about 85 minutes for the same CPU time.
+On this machine (8 cores) the CI run of 4247b71 took 20.9 minutes of wall time and 153.0 CPU-minutes of user time: `make test` and `make lef` first, then `signoff run signoff/macro.toml` (56 s on two cores) and `signoff run signoff/tank.toml` (74 s on two cores) beside `signoff run signoff/vco.toml` (1221 s on eight). A machine with 2 cores would need about 77 minutes for the same CPU time.
+
+| Step of the CI run of 4247b71 | Cores | Wall time | Contents |
+|---|---|---|---|
+| make test, make lef | 1 | under 1 min | tests, the layout of six leaves and the macro, the macro's LEF |
+| signoff run signoff/macro.toml | 2 | 56 s | DRC, LVS, extraction and LEF of the macro, tuning ends at 3 corners |
+| signoff run signoff/tank.toml | 2 | 74 s | DRC, LVS and extraction of the six leaves, their rows, one fault |
+| signoff run signoff/vco.toml | 8 | 1221 s | the macro benches and the model at 3 corners with 8 mismatch samples at tt, two faults |
+| all, side by side | 8 | 20.9 min | 153.0 CPU-minutes of user time |
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one SPICE subcircuit a block, and the macro gotailless_vco |
-| bench/ | ngspice benches (chain, tune, startup, idd, pushing, kvco, stress), the pin drive, the code table, the CML divider, the shared probe list, bench/block/ for the drawn blocks alone, bench/char/ for characterisation, bench/model/ for the model's decks, and the configurations of the crossings and the model sweeps |
+| netlist/ | one SPICE subcircuit a block, the macro gotailless_vco, and the inductor that the benches place outside it |
+| bench/ | ngspice benches (chain, tune, startup, idd, pushing, kvco, stress), the pin drive, the code table, the CML divider, the shared probe list, the macro's top-level parasitics as fixed loads (top_wiring.sp), bench/block/ for the drawn blocks alone, bench/macro/ for the drawn macro, bench/char/ for characterisation, bench/model/ for the model's decks, and the configurations of the crossings and the model sweeps |
 | measure/ | frequency, amplitude, start-up and stress measurements on the benches' wrdata output |
 | model/ | the Python model (tank, drive-run readers, ISF and phase noise) and the model bench's command, with its decks in bench/model/ |
-| layout/ | the klayout.db scripts that draw the six leaves (draw.py, with vref.py, bias_dac.py and buffer.py), and their device primitives |
-| signoff/ | vco.toml (the macro), tank.toml (the drawn blocks alone), the specification's vco.limits.toml, and the pending list |
+| layout/ | the klayout.db scripts that draw the six leaves (draw.py, with vref.py, bias_dac.py and buffer.py) and the macro (macro.py), their device primitives, the Magic script of the LEF (lef.tcl) and the writer of bench/top_wiring.sp |
+| signoff/ | vco.toml (the macro benches, each leaf extracted), tank.toml (the drawn leaves alone), macro.toml (the drawn macro on its full extraction), the specification's vco.limits.toml, and the pending list |
 | tests/ | tests of the measurements, their cases, and the planted faults |
 | doc/ | datasheet, design notes, the design review table, the datasheet's plots and their script, and the layout pictures |

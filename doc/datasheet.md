@@ -1,8 +1,8 @@
 # gotailless-vco datasheet
 
-gotailless-vco is a 2.4 GHz LC VCO hard macro on SKY130 (sky130A) for the fractional-N synthesizer of a 2.4 GHz wireless microcontroller. It is a tail-less complementary cross-coupled pair on a 5 nH tank, tuned by AC-coupled pfet accumulation varactors and a 3-bit switched MIM bank. The nfet gates are AC-coupled and biased from a 3-bit DAC, so each capacitor band runs at its own bias code. A pseudo-differential buffer drives the clock input of a CML divide-by-2. The design history and the reasons for the sizes are in the design notes.
+gotailless-vco is a 2.4 GHz LC VCO hard macro on SKY130 (sky130A) for the fractional-N synthesizer of a 2.4 GHz wireless microcontroller. It is a tail-less complementary cross-coupled pair on a 5 nH tank, tuned by AC-coupled pfet accumulation varactors and a 3-bit switched MIM bank. The nfet gates are AC-coupled and biased from a 3-bit DAC, so each capacitor band runs at its own bias code. A pseudo-differential buffer drives the clock input of a CML divide-by-2. The macro is drawn as one block of 188.5 x 132.8 um, and the 5 nH tank inductor is placed outside it, between its tankp and tankn pins. The design history and the reasons for the sizes are in the design notes.
 
-Unless a figure says otherwise, it comes from the CI run of commit 71dfbbc (`signoff run signoff/vco.toml`, benches under `bench/`, measured by `measure/`, the model under `model/`). In that run every drawn leaf (core, varactor pair, bank, vvar reference, bias DAC and buffer) is simulated from its C-only extraction. Only the inductor, a lumped model that is not drawn, is a schematic, and for that reason signoff reports these figures "on the schematic". The phase noise and the tuning curves drawn dashed come from the model, which is built from drive runs of the same extracted blocks at each corner.
+Unless a figure says otherwise, it comes from the CI run of commit 4247b71 (`signoff run signoff/vco.toml`, benches under `bench/`, measured by `measure/`, the model under `model/`). In that run every drawn leaf (core, varactor pair, bank, vvar reference, bias DAC and buffer) is simulated from its C-only extraction. Only the inductor, a lumped model that is not drawn, is a schematic, and for that reason signoff reports these figures "on the schematic". The phase noise and the tuning curves drawn dashed come from the model, which is built from drive runs of the same extracted blocks at each corner.
 
 | Corner | Process | vdd | Temperature | Resistors and MIMs |
 |---|---|---|---|---|
@@ -20,8 +20,9 @@ Unless a figure says otherwise, it comes from the CI run of commit 71dfbbc (`sig
 | bias0..bias2 | input | nfet gate-bias code, 0.42 (code 0) to 0.60 (code 7) of vdd. Each band has one fixed code, below |
 | vtune | input | varactor control from the loop filter, 0.2 to 1.5 V. Frequency rises with vtune in every band |
 | outp, outn | output | buffer outputs into the clock input of the divider |
+| tankp, tankn | analog | the two ends of the tank inductor, which is placed outside the macro |
 
-The inductor is a lumped model outside the drawn leaves. In the benches every logic pin is driven from 0 V or vdd through 1 kohm, vtune through 1 kohm with 10 pF to ground, and the outputs drive the CML divider of `bench/cml_div2.sp` on its own supply.
+The inductor is the lumped model of `netlist/vco_inductor.sp` (5 nH, series loss for a Q of 10 at 2.44 GHz, 20 fF from each end to the substrate), and every bench connects it between tankp and tankn. In the benches every logic pin is driven from 0 V or vdd through 1 kohm, vtune through 1 kohm with 10 pF to ground, and the outputs drive the CML divider of `bench/cml_div2.sp` on its own supply. The pins' places are under Layout.
 
 ## Band and bias code
 
@@ -37,46 +38,46 @@ The worst of the three corners is given with the corner where it falls. The limi
 
 | Parameter | Conditions | Limit | Worst | Corner |
 |---|---|---|---|---|
-| Lowest frequency | band 7, vtune 0.2 V | at most 2.36 GHz | 2.3021 GHz | ff_hot |
-| Highest frequency | band 0, vtune 1.5 V | at least 2.52 GHz | 2.5780 GHz | ss_cold |
-| Overlap of adjacent bands | vtune 0.2 to 1.5 V | at least 10 MHz | 28.8 MHz | ss_cold |
+| Lowest frequency | band 7, vtune 0.2 V | at most 2.36 GHz | 2.3018 GHz | ff_hot |
+| Highest frequency | band 0, vtune 1.5 V | at least 2.52 GHz | 2.5828 GHz | ss_cold |
+| Overlap of adjacent bands | vtune 0.2 to 1.5 V | at least 10 MHz | 28.9 MHz | ss_cold |
 | Overlap of adjacent bands, 8 mismatch samples | tt | at least 10 MHz | 32.8 MHz | tt |
-| Buffer output into the divider | every band and vtune point | at least 400 mVpp | 1674 mVpp | ss_cold |
-| Buffer output into the divider, 8 mismatch samples | tt | at least 400 mVpp | 1663 mVpp | tt |
+| Buffer output into the divider | every band and vtune point | at least 400 mVpp | 1695 mVpp | ss_cold |
+| Buffer output into the divider, 8 mismatch samples | tt | at least 400 mVpp | 1680 mVpp | tt |
 | Start-up, en to 90 % of the final amplitude | every band at its code | at most 150 ns | 77.5 ns (band 4) | ss_cold |
-| Envelope deviation after start-up | every band at its code | at most 5 % | 1.25 % (band 7) | ss_cold |
+| Envelope deviation after start-up | every band at its code | at most 5 % | 1.33 % (band 7) | ss_cold |
 | VCO over divider frequency | band 3, vtune 0.85 V, CML divider | 1.99 to 2.01 | 2.000 | every corner |
 | Supply current | band 7, code 4 | at most 9 mA at tt | 3.71 mA | tt |
-| Supply current (stretch) | band 0, code 3 | at most 4 mA at tt | 3.33 mA | tt |
-| Supply pushing | band 3, vtune 0.85 V | at most 120 MHz/V | 98.0 MHz/V | ff_hot |
+| Supply current (stretch) | band 0, code 3 | at most 4 mA at tt | 3.32 mA | tt |
+| Supply pushing | band 3, vtune 0.85 V | at most 120 MHz/V | 97.9 MHz/V | ff_hot |
 | Least rise of f over half the vtune range | every band | at least 10 MHz | 21.7 MHz | ss_cold |
 | Local Kvco, least | bands 0 and 7, seven points | above 0 | 13.7 MHz/V | ss_cold |
 | Local Kvco, greatest over least | bands 0 and 7, seven points | at most 8 | 9.09, missed | ss_cold |
 | Peak device voltage | every band and vtune point | at most 1.95 V | 1.915 V | ff_hot |
 | Peak device voltage during start-up | every band | at most 1.95 V | 1.914 V | ff_hot |
-| Peak device voltage | band 0, vtune at 0 V and at vdd | at most 1.95 V | 1.967 V, missed | ff_hot |
+| Peak device voltage | band 0, vtune at 0 V and at vdd | at most 1.95 V | 1.966 V, missed | ff_hot |
 | Phase noise at 1 MHz from 2.44 GHz, model estimate | worst corner | at most -108 dBc/Hz (stretch -114) | -119.2 dBc/Hz | ff_hot |
 | Phase noise at 1 MHz, 2.400 to 2.4835 GHz, model estimate | make phase-noise-band | | -118.8 dBc/Hz (2.4835 GHz) | ff_hot |
-| Model against transistors, frequency | every band at 0.2, 0.85 and 1.5 V | at most 1 % | 0.211 % | ss_cold |
+| Model against transistors, frequency | every band at 0.2, 0.85 and 1.5 V | at most 1 % | 0.212 % | ss_cold |
 
 ## Tuning
 
 ![Frequency against vtune](tuning.png)
 
-The tune bench runs every band at vtune 0.2, 0.85 and 1.5 V, each point for 30 ns at an 8 ps step from the operating point after a 2 mA, 200 ps kick into the tank, and takes the frequency from the last 20 cycles of the differential tank. At this step the frequencies read about 0.08 % (2 MHz) under a 5 ps step. The kvco bench sweeps bands 0 and 7 in seven points over the same range. The grey strip is the 2.36 to 2.52 GHz window that the specification asks to cover. The dashed lines are the model's curves from the model bench of the same CI run, built from drive runs of the blocks at each corner. At the 24 points of each corner the model is within 0.154 % of the transistors at tt, 0.211 % at ss_cold and 0.143 % at ff_hot (model_agreement, at most 1 %), and its tank amplitude within 0.81 %.
+The tune bench runs every band at vtune 0.2, 0.85 and 1.5 V, each point for 30 ns at an 8 ps step from the operating point after a 2 mA, 200 ps kick into the tank, and takes the frequency from the last 20 cycles of the differential tank. At this step the frequencies read about 0.08 % (2 MHz) under a 5 ps step. The kvco bench sweeps bands 0 and 7 in seven points over the same range. The grey strip is the 2.36 to 2.52 GHz window that the specification asks to cover. The dashed lines are the model's curves from the model bench of the same CI run, built from drive runs of the blocks at each corner. At the 24 points of each corner the model is within 0.154 % of the transistors at tt, 0.212 % at ss_cold and 0.143 % at ff_hot (model_agreement, at most 1 %), and its tank amplitude within 0.81 %.
 
 | Band | tt 0.2 V | tt 0.85 V | tt 1.5 V | ss_cold 0.2 V | ss_cold 0.85 V | ss_cold 1.5 V | ff_hot 0.2 V | ff_hot 0.85 V | ff_hot 1.5 V |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 2.5469 | 2.5969 | 2.6600 | 2.4654 | 2.5031 | 2.5780 | 2.6380 | 2.6964 | 2.7500 |
-| 1 | 2.4867 | 2.5332 | 2.5925 | 2.4014 | 2.4361 | 2.5062 | 2.5814 | 2.6362 | 2.6868 |
-| 2 | 2.4313 | 2.4746 | 2.5307 | 2.3428 | 2.3748 | 2.4407 | 2.5290 | 2.5805 | 2.6285 |
-| 3 | 2.3782 | 2.4187 | 2.4717 | 2.2871 | 2.3166 | 2.3788 | 2.4783 | 2.5269 | 2.5724 |
-| 4 | 2.3289 | 2.3669 | 2.4171 | 2.2356 | 2.2630 | 2.3219 | 2.4312 | 2.4770 | 2.5203 |
-| 5 | 2.2807 | 2.3156 | 2.3635 | 2.1858 | 2.2107 | 2.2660 | 2.3847 | 2.4274 | 2.4691 |
-| 6 | 2.2371 | 2.2700 | 2.3156 | 2.1407 | 2.1639 | 2.2165 | 2.3426 | 2.3831 | 2.4229 |
-| 7 | 2.1954 | 2.2264 | 2.2699 | 2.0977 | 2.1194 | 2.1695 | 2.3021 | 2.3405 | 2.3786 |
+| 0 | 2.5490 | 2.5991 | 2.6624 | 2.4696 | 2.5076 | 2.5828 | 2.6376 | 2.6960 | 2.7496 |
+| 1 | 2.4887 | 2.5352 | 2.5947 | 2.4054 | 2.4402 | 2.5106 | 2.5810 | 2.6358 | 2.6864 |
+| 2 | 2.4331 | 2.4765 | 2.5327 | 2.3465 | 2.3786 | 2.4448 | 2.5286 | 2.5801 | 2.6281 |
+| 3 | 2.3799 | 2.4205 | 2.4735 | 2.2905 | 2.3202 | 2.3826 | 2.4780 | 2.5265 | 2.5720 |
+| 4 | 2.3305 | 2.3686 | 2.4189 | 2.2388 | 2.2664 | 2.3254 | 2.4309 | 2.4767 | 2.5200 |
+| 5 | 2.2822 | 2.3172 | 2.3652 | 2.1888 | 2.2138 | 2.2693 | 2.3844 | 2.4271 | 2.4688 |
+| 6 | 2.2385 | 2.2715 | 2.3172 | 2.1435 | 2.1668 | 2.2195 | 2.3423 | 2.3828 | 2.4226 |
+| 7 | 2.1967 | 2.2278 | 2.2714 | 2.1003 | 2.1221 | 2.1724 | 2.3018 | 2.3402 | 2.3783 |
 
-Frequencies are in GHz (tune bench at each corner). Adjacent bands overlap by 32.8 to 45.7 MHz at tt, 28.8 to 40.8 MHz at ss_cold and 36.0 to 48.8 MHz at ff_hot, and the least overlap is always between bands 6 and 7. The differential tank amplitude at vtune 0.85 V runs from 1.742 V in band 0 to 1.623 V in band 7 at tt, from 1.539 to 1.368 V at ss_cold and from 1.900 to 1.801 V at ff_hot.
+Frequencies are in GHz (tune bench at each corner). Adjacent bands overlap by 32.9 to 45.7 MHz at tt, 28.9 to 41.0 MHz at ss_cold and 36.0 to 48.8 MHz at ff_hot, and the least overlap is always between bands 6 and 7. The differential tank amplitude at vtune 0.85 V runs from 1.743 V in band 0 to 1.624 V in band 7 at tt, from 1.541 to 1.369 V at ss_cold and from 1.900 to 1.801 V at ff_hot.
 
 ![Local Kvco in bands 0 and 7](kvco.png)
 
@@ -84,9 +85,9 @@ Kvco peaks in the middle of the vtune range and falls towards both ends. The loo
 
 | Corner | Band 0, least and greatest | Band 7, least and greatest | Greatest over least |
 |---|---|---|---|
-| tt | 38.6, 121.4 MHz/V | 21.5, 81.1 MHz/V | 5.63 |
-| ss_cold | 23.0, 124.3 MHz/V | 13.7, 82.4 MHz/V | 9.09 |
-| ff_hot | 40.5, 116.6 MHz/V | 30.4, 80.7 MHz/V | 3.83 |
+| tt | 38.7, 121.7 MHz/V | 21.6, 81.2 MHz/V | 5.63 |
+| ss_cold | 23.1, 124.9 MHz/V | 13.7, 82.7 MHz/V | 9.09 |
+| ff_hot | 40.5, 116.5 MHz/V | 30.4, 80.7 MHz/V | 3.83 |
 
 The flat bottom at ss_cold (band 7 rises 3.0 MHz from vtune 0.2 to 0.42 V) is where the varactor gate stays in accumulation over the whole swing. The ratio misses the project's limit of 8 there. The design notes explain why (Kvco flat at the ends of vtune).
 
@@ -98,14 +99,14 @@ The startup bench holds en low, raises it at 5 ns with a 100 ps edge and runs 20
 
 | Band | t90 at tt | t90 at ss_cold | t90 at ff_hot | Envelope deviation, worst corner |
 |---|---|---|---|---|
-| 0 | 30.5 ns | 61.4 ns | 17.9 ns | 0.90 % (ss_cold) |
-| 1 | 32.3 ns | 65.9 ns | 18.5 ns | 0.99 % (ss_cold) |
-| 2 | 33.0 ns | 68.6 ns | 19.1 ns | 1.07 % (ss_cold) |
-| 3 | 34.4 ns | 71.8 ns | 19.7 ns | 1.15 % (ss_cold) |
-| 4 | 35.1 ns | 77.5 ns | 20.3 ns | 1.18 % (ss_cold) |
-| 5 | 31.2 ns | 56.5 ns | 19.3 ns | 1.05 % (ss_cold) |
-| 6 | 31.9 ns | 60.1 ns | 20.4 ns | 1.15 % (ss_cold) |
-| 7 | 32.2 ns | 62.2 ns | 20.2 ns | 1.25 % (ss_cold) |
+| 0 | 30.5 ns | 61.0 ns | 18.0 ns | 0.99 % (ff_hot) |
+| 1 | 32.3 ns | 65.4 ns | 18.5 ns | 0.92 % (ff_hot) |
+| 2 | 32.9 ns | 68.2 ns | 19.1 ns | 1.02 % (ss_cold) |
+| 3 | 34.4 ns | 71.3 ns | 19.7 ns | 1.05 % (ss_cold) |
+| 4 | 34.7 ns | 77.5 ns | 20.3 ns | 1.27 % (ss_cold) |
+| 5 | 31.2 ns | 56.5 ns | 19.3 ns | 0.98 % (ff_hot) |
+| 6 | 31.9 ns | 60.1 ns | 19.9 ns | 1.13 % (ss_cold) |
+| 7 | 32.2 ns | 62.2 ns | 20.2 ns | 1.33 % (ss_cold) |
 
 Bands 4 and 5 differ because band 5 runs at the higher code. The varactor gates settle from vdd to vvar after en, so the frequency moves slightly after the amplitude has settled. 100 ns after en it is within 2.5 MHz of the tune bench's figure at vtune 0.85 V in every band at every corner.
 
@@ -116,8 +117,8 @@ The idd bench takes the time-weighted mean of the supply current over the second
 | Condition | Supply current at tt |
 |---|---|
 | Band 7, code 4 | 3.71 mA |
-| Band 0, code 3 | 3.33 mA |
-| en low | 7.0 nA |
+| Band 0, code 3 | 3.32 mA |
+| en low | 5.8 nA |
 
 The model bench's oscillator runs (the same macro, kicked from the operating point, 30 ns) give the current of every band at vtune 0.85 V and at each corner. They agree with the idd bench within 0.01 mA at tt.
 
@@ -125,8 +126,8 @@ The model bench's oscillator runs (the same macro, kicked from the operating poi
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.33 | 3.37 | 3.42 | 3.46 | 3.50 | 3.64 | 3.67 | 3.71 |
-| ss_cold | 2.73 | 2.77 | 2.80 | 2.83 | 2.85 | 2.97 | 2.99 | 3.01 |
+| tt | 3.32 | 3.37 | 3.41 | 3.46 | 3.49 | 3.63 | 3.67 | 3.71 |
+| ss_cold | 2.73 | 2.77 | 2.80 | 2.83 | 2.85 | 2.96 | 2.99 | 3.01 |
 | ff_hot | 4.05 | 4.10 | 4.15 | 4.20 | 4.24 | 4.42 | 4.46 | 4.50 |
 
 Currents are in mA. The step between bands 4 and 5 is the change from code 3 to code 4.
@@ -137,9 +138,9 @@ The pushing bench runs band 3 at vtune 0.85 V with vdd 50 mV below and above the
 
 | Corner | Pushing |
 |---|---|
-| tt | -96.4 MHz/V |
-| ss_cold | -79.4 MHz/V |
-| ff_hot | -98.0 MHz/V |
+| tt | -96.7 MHz/V |
+| ss_cold | -79.9 MHz/V |
+| ff_hot | -97.9 MHz/V |
 
 Part of it comes through the varactor, because vvar is a fixed fraction (0.687) of vdd, and the rest is the core's own, through its junction and gate capacitance and the amplitude.
 
@@ -151,30 +152,30 @@ The model takes the band and vtune that give 2.44 GHz at each corner (the band w
 
 | Operating point | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Band, code, vtune | 3, 3, 1.034 V | 1, 3, 0.841 V | 5, 4, 0.967 V |
-| Tank amplitude, differential peak | 1.698 V | 1.521 V | 1.843 V |
-| Tank Q (everything but the core) | 9.29 | 9.44 | 9.17 |
-| Kvco | 100.5 MHz/V | 109.7 MHz/V | 89.1 MHz/V |
-| K_bias (per volt on vbn) | 17.6 MHz/V | 25.4 MHz/V | 9.6 MHz/V |
-| K_pgate (per volt on both pfet gates) | 29.0 MHz/V | 21.6 MHz/V | 20.8 MHz/V |
+| Band, code, vtune | 3, 3, 1.016 V | 1, 3, 0.803 V | 5, 4, 0.970 V |
+| Tank amplitude, differential peak | 1.698 V | 1.522 V | 1.843 V |
+| Tank Q (everything but the core) | 9.30 | 9.44 | 9.17 |
+| Kvco | 101.2 MHz/V | 106.2 MHz/V | 88.9 MHz/V |
+| K_bias (per volt on vbn) | 17.3 MHz/V | 24.9 MHz/V | 9.6 MHz/V |
+| K_pgate (per volt on both pfet gates) | 28.7 MHz/V | 20.9 MHz/V | 20.8 MHz/V |
 | Noise factor (all white noise over the tank loss's own) | 5.63 | 4.87 | 7.81 |
-| ISF rms, and its DC term, against an ideal tank | 0.717, 0.0004 | 0.715, 0.0001 | 0.720, 0.0005 |
+| ISF rms, and its DC term, against an ideal tank | 0.717, 0.0001 | 0.715, -0.0002 | 0.720, 0.0007 |
 
 | Term | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Tank and devices | tank loss and core device noise, weighted by the ISF | -124.0 | -125.2 | -121.9 |
-| Flicker | core device flicker noise through the ISF's DC term | -131.6 | -133.9 | -138.0 |
-| Varactor gates | every source on the two varactor gates | -122.2 | -122.1 | -122.9 |
-| of which R_v | the two gate resistors, each on its own half | -123.9 | -124.0 | -124.5 |
-| of which vvar | the gate reference, on both halves | -127.4 | -127.4 | -128.2 |
-| NMOS gate bias | R_b and the DAC, through K_bias | -136.9 | -134.4 | -141.7 |
-| Common-mode flicker | each core pair's own flicker through a common shift of its gates | -133.2 | -129.6 | -138.8 |
-| of which nfet pair | through K_bias | -133.4 | -129.6 | -139.0 |
-| of which pfet pair | through K_pgate | -147.6 | -151.2 | -150.9 |
-| Sum | tank and devices, flicker, varactor gates, gate bias and common-mode flicker | -119.4 | -119.5 | -119.2 |
+| Flicker | core device flicker noise through the ISF's DC term | -131.7 | -134.0 | -138.0 |
+| Varactor gates | every source on the two varactor gates | -122.1 | -122.4 | -122.9 |
+| of which R_v | the two gate resistors, each on its own half | -123.8 | -124.2 | -124.6 |
+| of which vvar | the gate reference, on both halves | -127.4 | -127.7 | -128.2 |
+| NMOS gate bias | R_b and the DAC, through K_bias | -137.0 | -134.6 | -141.7 |
+| Common-mode flicker | each core pair's own flicker through a common shift of its gates | -133.4 | -129.8 | -138.7 |
+| of which nfet pair | through K_bias | -133.5 | -129.8 | -139.0 |
+| of which pfet pair | through K_pgate | -147.7 | -151.5 | -150.8 |
+| Sum | tank and devices, flicker, varactor gates, gate bias and common-mode flicker | -119.4 | -119.7 | -119.2 |
 | Leeson | same tank Q and amplitude, with the measured noise factor | -124.0 | -124.8 | -122.4 |
 
-All values are in dBc/Hz, from the model bench at each corner in the same CI run. The specification asks for at most -108 dBc/Hz at the worst corner, and -114 dBc/Hz as a stretch, and the worst corner is ff_hot at -119.2 dBc/Hz. The tank and device term agrees with Leeson within 0.5 dB at every corner. The plan's Leeson figure of -126.2 dBc/Hz at tt assumed a noise factor of 3, while the core's own noise at its operating point gives 4.9 to 7.8. The varactor gates give the largest single term, mostly from the two R_v, so a smaller R_v is the first lever if the noise must come down. The ISF flicker term stays low because the waveform is symmetric (the ISF's DC term is under 0.001 of an ideal tank's peak), and the common-mode flicker term, which that symmetry does not cancel, is -129.6 dBc/Hz at worst (ss_cold). It is not under -140 dBc/Hz, so the sum carries it.
+All values are in dBc/Hz, from the model bench at each corner in the same CI run. The specification asks for at most -108 dBc/Hz at the worst corner, and -114 dBc/Hz as a stretch, and the worst corner is ff_hot at -119.2 dBc/Hz. The tank and device term agrees with Leeson within 0.6 dB at every corner. The plan's Leeson figure of -126.2 dBc/Hz at tt assumed a noise factor of 3, while the core's own noise at its operating point gives 4.9 to 7.8. The varactor gates give the largest single term, mostly from the two R_v, so a smaller R_v is the first lever if the noise must come down. The ISF flicker term stays low because the waveform is symmetric (the ISF's DC term is under 0.001 of an ideal tank's peak), and the common-mode flicker term, which that symmetry does not cancel, is -129.8 dBc/Hz at worst (ss_cold). It is not under -140 dBc/Hz, so the sum carries it.
 
 The common-mode flicker term takes each core pair's own 1/f noise, referred to a common shift of that pair's gates by a .noise run of the core at its operating point, through the frequency's slope against such a shift. The slope for the nfet pair is K_bias, from core runs with vbn 20 mV either side of its value, and for the pfet pair K_pgate, from core runs whose pfet gates sit 20 mV either side of their tank node. This path is apart from the ISF's DC term, because a common shift of the gates moves the devices' capacitance and so the frequency, whatever the waveform's symmetry. At 1 MHz the nfet pair's input-referred flicker is 17.2 nV/rtHz and the pfet pair's 2.03 nV/rtHz at tt, and the nfet pair gives almost all of the term.
 
@@ -217,14 +218,42 @@ Every thin-oxide device must stay within 1.95 V across any two terminals, over t
 | Corner | tune | startup | stress, vtune 0 V and vdd |
 |---|---|---|---|
 | tt | 1.822 V (bank) | 1.821 V (bank) | 1.883 V (varactor) |
-| ss_cold | 1.730 V (bank) | 1.730 V (bank) | 1.788 V (varactor) |
-| ff_hot | 1.915 V (bank) | 1.914 V (bank) | 1.967 V (varactor), missed |
+| ss_cold | 1.730 V (bank) | 1.730 V (bank) | 1.789 V (varactor) |
+| ff_hot | 1.915 V (bank) | 1.914 V (bank) | 1.966 V (varactor), missed |
 
-With vtune at 0 V the varactor gate sits at vvar plus about 0.75 of the tank swing, and at ff_hot it reaches 1.967 V from gate to well. Over the specified vtune range of 0.2 to 1.5 V the varactor peak is 1.768 V at ff_hot, so the loop filter should keep vtune within that range while en is high. The design notes record the attempts to remove this case (Varactor gate over 1.95 V with vtune at 0 V).
+With vtune at 0 V the varactor gate sits at vvar plus about 0.75 of the tank swing, and at ff_hot it reaches 1.966 V from gate to well. Over the specified vtune range of 0.2 to 1.5 V the varactor peak is 1.767 V at ff_hot, so the loop filter should keep vtune within that range while en is high. The design notes record the attempts to remove this case (Varactor gate over 1.95 V with vtune at 0 V).
 
 ## Layout
 
-The six leaves are drawn by `layout/draw.py` in klayout.db (`make layout`), with the vvar reference, the DAC and the buffer in `layout/vref.py`, `layout/bias_dac.py` and `layout/buffer.py`. In the same CI run, `signoff run signoff/tank.toml` found zero DRC errors in each (KLayout deck and Magic) and an LVS match, and extracted them for the figures below. Density and antenna rules are not run. The inductor stays outside the drawn leaves.
+![gotailless_vco layout](macro_layout.png)
+
+`layout/macro.py` draws the macro (`make layout`) from the six leaves of `layout/draw.py`. It is 188.5 x 132.8 um (25,033 um2), with the origin at its lower left corner. The bank lies along the bottom, and its two met5 buses are the tank spine, which runs on to the right edge and widens there into the tank pins. The varactor pair, the two centring MIMs, the core and the buffer stand on the spine in that order from the left, each dropping its tankn bus onto the upper bus on met5 and its tankp bus under it on met4 onto the lower one. The buffer's tank taps are 8 um from the core's edge. The DAC and the vvar reference form the quiet tier at the top, away from the tank, and their outputs come down on met3 under no tank metal. The vdd and vss straps run across the macro on met4 between the two tiers, fed at the left edge by met5 trunks that also take the bank's rails. The logic pins, vtune and the outputs leave on met3 at the top edge.
+
+| Pin | Layer | Place (um, from the lower left corner) |
+|---|---|---|
+| tankp | met5 | right edge, y 30.3 to 40.3 |
+| tankn | met5 | right edge, y 43.3 to 53.3 |
+| vdd | met4 | strap across the macro, y 88.3 to 90.8 |
+| vss | met4 | strap from x 4.1 to the right edge, y 91.8 to 94.3 |
+| band2, band1, band0, vtune | met3 | top edge, x 8.5, 10.5, 12.5 and 14.5, each 0.5 wide |
+| en, bias0, bias1, bias2 | met3 | top edge, x 48.06, 57.03, 66.03 and 83.43 |
+| outn, outp | met3 | top edge, x 163.19 and 177.92 |
+
+The abstract view `build/lef/gotailless_vco.lef` is written by Magic from the GDS (`make lef`, `layout/lef.tcl`). It is CLASS BLOCK, gives each pin on its own metal, and obstructs the rest of the outline on every layer from li1 to met5, so that no wire is routed over the tank.
+
+In the CI run of 4247b71, `signoff run signoff/macro.toml` found zero DRC errors (KLayout deck and Magic), an LVS match of the macro against its schematic (the six leaves and the two centring MIMs), and a LEF true to the layout, and it ran the macro's own row on its full C-only extraction (1293 fF of wiring capacitance in all). The tuning-ends deck (`bench/macro/tuning_ends.sp`) probes only the macro's pins, with the inductor between tankp and tankn:
+
+| Corner | Band 7 at vtune 0.2 V (at most 2.36 GHz) | Band 0 at vtune 1.5 V (at least 2.52 GHz) | Least margin |
+|---|---|---|---|
+| tt | 2.1969 GHz | 2.6626 GHz | 142.6 MHz |
+| ss_cold | 2.1005 GHz | 2.5830 GHz | 63.0 MHz |
+| ff_hot | 2.3020 GHz | 2.7498 GHz | 58.0 MHz |
+
+At the five crossings the same deck keeps at least 38.1 MHz above 2.52 GHz (ff_cold_1v89) and 44.0 MHz below 2.36 GHz (ss_cold_rc_low) (`make macro-crossings` on 808d30f, the design notes have the table).
+
+The macro's extraction, less that of its leaves, puts 39.5 fF from tankp and 37.0 fF from tankn to ground, 7.6 fF between them, and 6.0 fF on each output (`make top-wiring`, bench/top_wiring.sp). About 32 fF of each tank figure is the fringe of the centring MIM's top plate. The benches of `signoff/vco.toml` run the leaves extracted one by one and take these figures as fixed loads, and give the same ends of the range within 0.3 MHz at tt.
+
+The leaves:
 
 | Block | Size | Area | Wiring capacitance (extracted) |
 |---|---|---|---|
@@ -267,23 +296,22 @@ The bank misses its on over off ratio because the switch wiring raises the off c
 
 ## Crossing runs
 
-`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches once at five crossings of the specification's ranges, with every drawn leaf extracted as above. The figures come from the run of 3b647be recorded in the design notes (Crossing runs), which has the full table. That run used a 5 ps step in tune and kvco and a 300 ns startup run with a 50 ps seed hold, against 8 ps, 200 ns and 100 ps in the CI run.
+`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches once at five crossings of the specification's ranges, with every drawn leaf extracted and the macro's top-level parasitics as fixed loads, as above. The figures come from the run of 808d30f recorded in the design notes (Crossing runs), with the same benches as the CI run.
 
 | Crossing | Process, vdd, temperature, resistors and MIMs | Lowest f | Highest f | Least overlap | Worst t90 | Pushing | Peak device voltage |
 |---|---|---|---|---|---|---|---|
-| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.0988 GHz | 2.5713 GHz | 27.3 MHz | 57.5 ns | 97.1 MHz/V | 1.748 V |
-| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.3110 GHz | 2.7660 GHz | 37.8 MHz | 25.5 ns | 116.5 MHz/V | 1.764 V |
-| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0869 GHz | 2.5552 GHz | 17.3 MHz | 27.4 ns | 85.6 MHz/V | 2.028 V, missed |
-| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.3177 GHz | 2.7821 GHz | 47.2 MHz | 47.5 ns | 100.6 MHz/V | 1.760 V |
-| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0893 GHz | 2.5576 GHz | 19.9 MHz | 31.4 ns | 82.1 MHz/V | 1.991 V, missed |
+| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.1002 GHz | 2.5739 GHz | 27.3 MHz | 57.0 ns | 97.4 MHz/V | 1.749 V |
+| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.3091 GHz | 2.7629 GHz | 37.7 MHz | 26.0 ns | 116.5 MHz/V | 1.763 V |
+| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0884 GHz | 2.5579 GHz | 17.4 MHz | 26.8 ns | 86.1 MHz/V | 2.029 V, missed |
+| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.3158 GHz | 2.7789 GHz | 47.0 MHz | 48.8 ns | 100.6 MHz/V | 1.759 V |
+| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0908 GHz | 2.5603 GHz | 20.0 MHz | 31.0 ns | 82.6 MHz/V | 1.991 V, missed |
 
-The specification's rows hold at all five, with at least 35.2 MHz above 2.52 GHz and 42.3 MHz below 2.36 GHz. The peak device voltage misses are the varactor with vtune at 0 V, as at ff_hot. Within the vtune range the worst peak is 1.941 V at ff_cold_1v89, in the core. The Kvco ratio misses at four of the five crossings (9.97, 31.65, 8.58 and 8.55, met at ff_hot_rc_high with 4.08).
+The specification's rows hold at all five, with at least 37.9 MHz above 2.52 GHz and 44.2 MHz below 2.36 GHz. The macro's own tuning-ends deck on its full extraction gives the same ends within 0.2 MHz (Layout, above). The peak device voltage misses are the varactor with vtune at 0 V, as at ff_hot. Within the vtune range the worst peak is 1.941 V at ff_cold_1v89, in the core. The Kvco ratio misses at four of the five crossings (9.47, 34.01, 8.75 and 8.71, met at ff_hot_rc_high with 4.15).
 
 ## Open items
 
 | Item | State |
 |---|---|
-| Kvco greatest over least (project row, judged out of reach at review with the specification's varactor) | 9.09 at ss_cold, missed, and 8.55 to 31.65 at four crossings |
-| Peak device voltage with vtune at 0 V (project row, judged out of reach at review with the specification's varactor) | 1.967 V at ff_hot, missed, and 2.028 V at ff_cold_1v89 |
+| Kvco greatest over least (project row, judged out of reach at review with the specification's varactor) | 9.09 at ss_cold, missed, and 8.71 to 34.01 at four crossings |
+| Peak device voltage with vtune at 0 V (project row, judged out of reach at review with the specification's varactor) | 1.966 V at ff_hot, missed, and 2.029 V at ff_cold_1v89 |
 | Bank on over off capacitance, extracted (project row, judged out of reach at review with the extracted switch wiring) | 2.64 at ff_hot, missed |
-| Drawn macro with its tank pins, abstract view and top-level wiring | not drawn yet, the macro netlist carries a 30 fF estimate a tank node |

@@ -41,7 +41,7 @@ Each side has six pfet_01v8 devices (W = 14, L = 0.5, nf = 7) with source, drain
 | C_v | cap_mim_m3_1 22.8 x 22.8, 1.05 pF | 3.07 times the accumulated 343 fF a side |
 | R_v | res_high_po 0.35 x 9, 10 kohm | under 5% of Rp seen at the tank |
 | vco_vref | 3 upper and 7 lower units of about 1 kohm, nfet foot switch on en, 1 pF filter | vvar = 0.687 vdd, 2.1 kohm Thevenin |
-| Centring MIM | 18.65 x 18.65, 0.71 pF a side | puts the tt range at 2.195 to 2.660 GHz with every drawn leaf extracted (tune at tt, CI run of 71dfbbc) |
+| Centring MIM | 18.30 x 18.30, 0.68 pF a side | puts the tt range at 2.197 to 2.662 GHz with every drawn leaf extracted and the macro's top-level loads (tune at tt, CI run of 4247b71) |
 
 The quasi-static C-V of one device (char.py cv, gate ramped against the well) shows the accumulation and inversion edges that the AC coupling keeps apart.
 
@@ -114,17 +114,17 @@ The startup bench seeds the oscillation with a trrandom current across the tank 
 
 ## Crossing runs
 
-`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches of signoff/vco.toml once at five crossings that the specification's ranges allow, through bench/crossings.toml, with every drawn leaf extracted as in the macro benches. The five crossings run side by side, each one's benches in turn, and the whole run took 25.4 minutes of wall time and 123 CPU-minutes on this machine. The figures below are from the run of 3b647be with the centring MIMs at 18.65 um, whose netlists and benches are those of the README's results but for the startup seed's hold time (50 ps here). Every row of the specification holds at all five, and so do the project's rows but the two open ones.
+`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches of signoff/vco.toml once at five crossings that the specification's ranges allow, through bench/crossings.toml, with every drawn leaf extracted and the macro's extracted top-level parasitics as fixed loads, as in the macro benches. The five crossings run side by side, each one's benches in turn. The run of 808d30f below took 14.1 minutes of wall time and 68 CPU-minutes on this machine, with the same benches as the CI run (tune and kvco at an 8 ps step, startup 200 ns with a 100 ps seed hold). Every row of the specification holds at all five, and so do the project's rows but the two open ones.
 
 | Crossing | Process, vdd, temp, res and cap | Lowest f | Highest f | Least overlap | Least swing | Worst t90 | Pushing | Kvco least, spread | Peak device voltage (tune, startup, stress) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.0988 GHz | 2.5713 GHz | 27.3 MHz | 1410 mVpp | 57.5 ns | 97.1 MHz/V | 12.0 MHz/V, 9.97 (missed) | 1.735, 1.731, 1.748 V |
-| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.3110 GHz | 2.7660 GHz | 37.8 MHz | 1478 mVpp | 25.5 ns | 116.5 MHz/V | 4.2 MHz/V, 31.65 (missed) | 1.734, 1.732, 1.764 V |
-| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0869 GHz | 2.5552 GHz | 17.3 MHz | 1974 mVpp | 27.4 ns | 85.6 MHz/V | 12.4 MHz/V, 8.58 (missed) | 1.941, 1.941, 2.028 V (missed) |
-| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.3177 GHz | 2.7821 GHz | 47.2 MHz | 1423 mVpp | 47.5 ns | 100.6 MHz/V | 16.9 MHz/V, 8.55 (missed) | 1.728, 1.729, 1.760 V |
-| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0893 GHz | 2.5576 GHz | 19.9 MHz | 2061 mVpp | 31.4 ns | 82.1 MHz/V | 25.0 MHz/V, 4.08 | 1.919, 1.917, 1.991 V (missed) |
+| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.1002 GHz | 2.5739 GHz | 27.3 MHz | 1431 mVpp | 57.0 ns | 97.4 MHz/V | 12.7 MHz/V, 9.47 (missed) | 1.735, 1.732, 1.749 V |
+| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.3091 GHz | 2.7629 GHz | 37.7 MHz | 1492 mVpp | 26.0 ns | 116.5 MHz/V | 3.9 MHz/V, 34.01 (missed) | 1.734, 1.732, 1.763 V |
+| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0884 GHz | 2.5579 GHz | 17.4 MHz | 1986 mVpp | 26.8 ns | 86.1 MHz/V | 12.2 MHz/V, 8.75 (missed) | 1.941, 1.941, 2.029 V (missed) |
+| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.3158 GHz | 2.7789 GHz | 47.0 MHz | 1434 mVpp | 48.8 ns | 100.6 MHz/V | 16.5 MHz/V, 8.71 (missed) | 1.728, 1.728, 1.759 V |
+| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0908 GHz | 2.5603 GHz | 20.0 MHz | 2088 mVpp | 31.0 ns | 82.6 MHz/V | 24.8 MHz/V, 4.15 | 1.918, 1.917, 1.991 V (missed) |
 
-The divider divided by exactly 2 and the envelope settled within 1.04% at every crossing. The least margins at the ends of the range are 35.2 MHz above 2.52 GHz at ff_cold_1v89 and 42.3 MHz below 2.36 GHz at ss_cold_rc_low. Three margins are thin. Pushing at ff_hot_1v71 is 116.5 MHz/V against 120, the core's peak device voltage at ff_cold_1v89 comes within 9 mV of 1.95 V, and the least band overlap there is 17.3 MHz. The stress misses are the varactor gate over the well with vtune at 0 V, and the Kvco misses are the flat ends of vtune, both described under the open design failures below.
+The divider divided by exactly 2 and the envelope settled within 1.00% at every crossing. The least margins at the ends of the range are 37.9 MHz above 2.52 GHz at ff_cold_1v89 and 44.2 MHz below 2.36 GHz at ss_cold_rc_low, within 0.2 MHz of the macro's own deck on its full extraction (The drawn macro, above). Three margins are thin. Pushing at ff_hot_1v71 is 116.5 MHz/V against 120, the core's peak device voltage at ff_cold_1v89 comes within 9 mV of 1.95 V, and the least band overlap there is 17.4 MHz. The stress misses are the varactor gate over the well with vtune at 0 V, and the Kvco misses are the flat ends of vtune, both described under the open design failures below.
 
 ## Core layout
 
@@ -159,7 +159,7 @@ We swapped the plate order of XCn in the netlist (`XCn tankn b`), so both MIMs p
 | On over off (bank_ratio, at least 4) | 5.26 | 2.82 at tt, 3.01 at ss_cold, 2.64 at ff_hot | bank_ac |
 | On Q (bank_on_q, at least 50) | 65.3 | 66.3 at tt, 61.7 at ss_cold, 62.3 at ff_hot | bank_ac |
 | Bank area | | 6047 um2 (136.2 x 44.4 um) | signoff run signoff/tank.toml --only drc,lvs,pex |
-| Bank wiring capacitance | | 464.8 fF (467.9 fF with the bias-select nfet that was removed later) | same run, and the CI run of 71dfbbc |
+| Bank wiring capacitance | | 464.8 fF (467.9 fF with the bias-select nfet that was removed later) | same run, and the CI run of 4247b71 |
 
 The wiring on the tank nets is 62.5 fF on tankp and 63.3 fF on tankn, of which 16.0 fF lies between them and about 4.7 fF lies between each top plate and its own bottom plate outside the capm. The terminal nets carry 21.4 fF each in unit 3, with 7.3 fF from a to b and 5.4 fF to vss. Most of the a to b part lies between the interleaved m1 and li finger columns of the switch. The ratio misses (see Bank on/off ratio below 4 after extraction). The on Q holds at all three corners.
 
@@ -217,13 +217,13 @@ The rows below are from the same CI run (signoff/tank.toml, every leaf on its ex
 
 | Block | Area | Wiring capacitance | Run |
 |---|---|---|---|
-| vco_vref | 900.5 um2 (27.07 x 33.27 um) | 71.2 fF | signoff run signoff/tank.toml in the CI run of 71dfbbc |
+| vco_vref | 900.5 um2 (27.07 x 33.27 um) | 71.2 fF | signoff run signoff/tank.toml in the CI run of 4247b71 |
 | vco_bias_dac | 2567 um2 (110.00 x 23.34 um) | 162.0 fF | same run |
 | vco_buffer | 471.2 um2 (19.26 x 24.46 um) | 41.8 fF | same run |
 
 ## Every leaf in the macro benches
 
-signoff/vco.toml gives all six drawn leaves their layout (core, varactor pair, bank, vvar reference, bias DAC and buffer), so every macro bench and the model bench simulate them from their C-only extraction. Only the inductor, a lumped model that is not drawn, stays a schematic. signoff therefore ends each run with "Schematic of vco_inductor" and labels every row "on the schematic". Each drawn leaf has lost its estimated wire loads in the macro netlist. What stays there is the estimate for the top-level tank buses and outputs (30 fF a tank node, 10 fF an output), which waits for the drawn macro.
+signoff/vco.toml gives all six drawn leaves their layout (core, varactor pair, bank, vvar reference, bias DAC and buffer), so every macro bench and the model bench simulate them from their C-only extraction. Only the inductor, a lumped model that is not drawn, stays a schematic. signoff therefore ends each run with "Schematic of vco_inductor" and labels every row "on the schematic". Each drawn leaf has lost its estimated wire loads in the macro netlist. The top-level tank buses and outputs first stood there as an estimate (30 fF a tank node, 10 fF an output). With the macro drawn they are the extracted loads of bench/top_wiring.sp (The drawn macro, below).
 
 The benches measure the switch terminals of bank units 0 and 3, the first units of band0 and band2, so one is on while the other is off. They used to probe one level into the bank unit, as v(xvco.xbank.xu0.a). With the bank extracted that net is named xvco.xbank.xu0_a, signoff sim passed the probe on as written, and the tune, startup and stress benches stopped on an unknown vector. vco_bank now brings every unit's terminals up as its own nets a0 to a6 and b0 to b6, named in the schematic and as text on the drawing, and the benches probe v(xvco.xbank.a0) and so on, which resolves on both. The names also let netgen tell the units of one band apart. The tune, startup and stress decks share one probe list (bench/probe_save.sp and bench/probe_vectors.sp).
 
@@ -242,15 +242,33 @@ With every leaf extracted, the bank's switch-terminal wiring enters the macro be
 | ss_cold_rc_low | 2.3177 GHz | 42.3 MHz | 2.7821 GHz | 262.1 MHz | make crossings on 3b647be |
 | ff_hot_rc_high | 2.0893 GHz | 270.7 MHz | 2.5576 GHz | 37.6 MHz | make crossings on 3b647be |
 
-The crossing rows above were run with the tune bench's earlier 5 ps step. At the 8 ps step of the CI run every frequency reads about 0.08% (2 MHz) lower, which still leaves over 30 MHz at the top at every crossing.
+The crossing rows above were run with the tune bench's earlier 5 ps step and the centring MIMs at 18.65 um. The drawn macro's figures, at the 8 ps step, are under The drawn macro and Crossing runs.
 
-To keep CI within its time, three benches were shortened after the crossing runs, each checked against the longer run. The startup bench seeds the tank with a held random current (trrandom) whose hold time is now 100 ps, where at 50 ps the eight bands took 1.31 times the CPU at tt for the same t90 within 1 ns (startup at tt, both runs here). It runs 200 ns in place of 300 ns. The 300 ns runs of the first CI run of 72b1723, cut at 200 ns, gave the same t90 in all 24 runs, the final amplitude within 0.03% and the envelope deviation within 0.35 points. The tune and kvco benches run at an 8 ps step in place of 5 ps, over the 19 to 30 ns window, and read every frequency about 0.08% lower with the amplitude within 0.01% (bands 0 and 1 at tt, the model bench's oscillator deck). The crossing runs (Crossing runs, above) were made before all three changes.
+To keep CI within its time, three benches were shortened after the crossing runs, each checked against the longer run. The startup bench seeds the tank with a held random current (trrandom) whose hold time is now 100 ps, where at 50 ps the eight bands took 1.31 times the CPU at tt for the same t90 within 1 ns (startup at tt, both runs here). It runs 200 ns in place of 300 ns. The 300 ns runs of the first CI run of 72b1723, cut at 200 ns, gave the same t90 in all 24 runs, the final amplitude within 0.03% and the envelope deviation within 0.35 points. The tune and kvco benches run at an 8 ps step in place of 5 ps, over the 19 to 30 ns window, and read every frequency about 0.08% lower with the amplitude within 0.01% (bands 0 and 1 at tt, the model bench's oscillator deck). The crossing runs of 3b647be in the table above were made before all three changes, and those under Crossing runs after them.
+
+## The drawn macro
+
+gotailless_vco is drawn by layout/macro.py as one cell of 188.5 x 132.8 um (the datasheet, Layout, has the picture and the pins). The bank's met5 buses are the tank spine. Every other tank block stands on them from above with its two buses 5 um apart on its own axis, so tankn drops straight onto the upper bus on met5 and tankp passes under it on met4 to the lower one. Where that drop crosses the bank, it falls on a unit's centre or a unit boundary, clear of the units' own met4 risers. The varactor's tank stubs are at its top edge, next to vvar, so its buses run down over its own coupling MIMs on met5 to the spine, and vvar comes straight down from the reference above without crossing tank metal. vtune leaves the varactor's well strip at its left end, away from the tank buses.
+
+The macro's schematic now holds only what is drawn, the six leaves and the two centring MIMs, and signoff/macro.toml checks it alone (DRC in the KLayout deck and Magic, LVS, extraction, the LEF) and runs one row on its full extraction. That row, tuning_ends, takes band 7 at vtune 0.2 V and band 0 at 1.5 V from a two-point deck (bench/macro/tuning_ends.sp) that probes only the macro's pins, with the inductor on tankp and tankn as in every other bench.
+
+The benches of signoff/vco.toml still run the schematic macro with each leaf extracted on its own. What the macro's extraction has beyond its leaves' own comes in as fixed loads from bench/top_wiring.sp, which `make top-wiring` writes from the extraction of the macro and of its four leaves with a tank or output pin. It holds about 39 fF from tankp and 37 fF from tankn to ground, 7.6 fF between them and 6 fF on each output. About 32 fF of each tank figure is the centring MIM's own plate fringe (29 fF to its bottom plate and 3 fF to the substrate, in an extraction of the top level alone), which the MIM model leaves out. The buses, drops and coupling to the other blocks make the rest.
+
+With those loads the ends of the range agree between the two views. At tt the tune bench of signoff/vco.toml gives 2.1967 and 2.6624 GHz and the macro's own deck on its full extraction 2.1969 and 2.6626 GHz (tune and tuning_ends at tt, here). The tuning-ends deck at the five crossings (`make macro-crossings`, on 808d30f) keeps at least 38.1 MHz above 2.52 GHz and 44.0 MHz below 2.36 GHz:
+
+| Crossing | Band 7 at vtune 0.2 V | Band 0 at vtune 1.5 V | Least margin |
+|---|---|---|---|
+| ss_hot_1v71 | 2.1004 GHz | 2.5741 GHz | 54.1 MHz |
+| ff_hot_1v71 | 2.3093 GHz | 2.7632 GHz | 50.7 MHz |
+| ff_cold_1v89 | 2.0885 GHz | 2.5581 GHz | 38.1 MHz |
+| ss_cold_rc_low | 2.3160 GHz | 2.7792 GHz | 44.0 MHz |
+| ff_hot_rc_high | 2.0909 GHz | 2.5605 GHz | 40.5 MHz |
 
 ## Model
 
 The model bench (`model` in signoff/vco.toml, command `python3 model/bench.py`) builds the tank at each corner from drive runs of the blocks through the cells that signoff gives it, so every drawn leaf is its extraction. Each drive run holds the block's tank ports in antiphase at 2.44 GHz about a common mode, and the fundamental of the differential current over the last 8 settled cycles gives Y_d = G + jwC. The drive runs are the core at codes 3 and 4 at five amplitudes (1.2 to 2.0 V differential peak), each also with vbn and with the pfet gates 20 mV either side of their value, its common mode floating on a 2 pF bench capacitor so that the core sets it as in the oscillator; the varactor pair with vco_vref at seven vtune points and four amplitudes; the bank with all units off and all on, which gives the unit on and off (the bank is taken as 1, 2 and 4 units); the buffer; and the inductor and the macro's own tank loads (centring MIMs, wire loads, read from netlist/gotailless_vco.sp) by .ac from 1.8 to 9.6 GHz.
 
-The frequency is where Im Y_d is zero, which is f = 1/(2 pi sqrt(L C)) with C the sum of the blocks' capacitance, and the amplitude is where the core's negative G(A) meets the tank loss. We balance the third harmonic as well. The core runs are repeated with a 4% third harmonic at 0 and 90 degrees, which gives its third-harmonic current and how a third-harmonic voltage moves its fundamental current. The model sets the tank's 3f voltage from these and the tank's admittance at 3f, and then solves the fundamental. At each corner it is compared with 24 oscillator runs of the macro (bench/tune.sp's deck stopped at 30 ns, frequency from the last 20 cycles). In the CI run of 71dfbbc the worst error is 0.154% at tt, 0.211% at ss_cold and 0.143% at ff_hot (band 0, vtune 0.85 V at tt and ss_cold, 1.5 V at ff_hot), and the amplitude is within 0.81%. The oscillator runs use the tune bench's 8 ps step, which reads the frequency about 0.08% low, and at 5 ps the worst error at tt was 0.069% (model at tt, run here).
+The frequency is where Im Y_d is zero, which is f = 1/(2 pi sqrt(L C)) with C the sum of the blocks' capacitance, and the amplitude is where the core's negative G(A) meets the tank loss. We balance the third harmonic as well. The core runs are repeated with a 4% third harmonic at 0 and 90 degrees, which gives its third-harmonic current and how a third-harmonic voltage moves its fundamental current. The model sets the tank's 3f voltage from these and the tank's admittance at 3f, and then solves the fundamental. At each corner it is compared with 24 oscillator runs of the macro (bench/tune.sp's deck stopped at 30 ns, frequency from the last 20 cycles). In the CI run of 4247b71 the worst error is 0.154% at tt, 0.212% at ss_cold and 0.143% at ff_hot (band 0, vtune 0.85 V at tt and ss_cold, 1.5 V at ff_hot), and the amplitude is within 0.81%. The oscillator runs use the tune bench's 8 ps step, which reads the frequency about 0.08% low, and at 5 ps the worst error at tt was 0.069% (model at tt, run here).
 
 The phase noise is an estimate. Charge-injection runs at the 2.44 GHz point (the band whose vtune lies nearest mid-range) put 16 small differential charge steps into the oscillator, 6.6 cycles apart so that their phases fill the cycle,, each giving a phase step read from the zero crossings before and after it, and a twin run with no charge takes out the steps that the settling frequency leaves. A Fourier fit to third order gives the ISF h(x). Quasi-static .noise runs at 16 phases of the cycle hold the tank nodes at their voltages from the run and the gate nodes through 1 H, and read the differential noise current into the tank at 2.44 GHz (white) and at 1 MHz (flicker, each finger as its own source). The white term is the cycle mean of h^2 S_d over 2 (2 pi fm)^2. A .noise run at the operating point gives the noise on the varactor and core gates at 1 MHz, which converts through Kvco and K_bias (K_bias from runs of the core with vbn 20 mV each side of its value).
 
@@ -259,16 +277,16 @@ The core pairs' own flicker noise also reaches the frequency through the common 
 | Term at 1 MHz (dBc/Hz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Tank and devices | -124.0 | -125.2 | -121.9 |
-| Flicker through the ISF | -131.6 | -133.9 | -138.0 |
-| Varactor gates (R_v -123.9, -124.0, -124.5; vvar -127.4, -127.4, -128.2) | -122.2 | -122.1 | -122.9 |
-| NMOS gate bias | -136.9 | -134.4 | -141.7 |
-| Common-mode flicker (nfet pair -133.4, -129.6, -139.0; pfet pair -147.6, -151.2, -150.9) | -133.2 | -129.6 | -138.8 |
-| Sum | -119.4 | -119.5 | -119.2 |
+| Flicker through the ISF | -131.7 | -134.0 | -138.0 |
+| Varactor gates (R_v -123.8, -124.2, -124.6; vvar -127.4, -127.7, -128.2) | -122.1 | -122.4 | -122.9 |
+| NMOS gate bias | -137.0 | -134.6 | -141.7 |
+| Common-mode flicker (nfet pair -133.5, -129.8, -139.0; pfet pair -147.7, -151.5, -150.8) | -133.4 | -129.8 | -138.7 |
+| Sum | -119.4 | -119.7 | -119.2 |
 | Leeson, same Q and amplitude, measured noise factor | -124.0 | -124.8 | -122.4 |
 
-The figures are from the model bench of the CI run of 71dfbbc (model estimate). The common-mode term is not under -140 dBc/Hz, so it is part of the sum, which it raises by 0.2 dB at tt and 0.5 dB at ss_cold. The nfet pair gives almost all of it, 17.2 nV/rtHz of input-referred flicker at 1 MHz at tt through K_bias of 17.6 MHz/V. The pfet pair has 2.0 nV/rtHz through K_pgate of 29.0 MHz/V.
+The figures are from the model bench of the CI run of 4247b71 (model estimate). The common-mode term is not under -140 dBc/Hz, so it is part of the sum, which it raises by 0.2 dB at tt and 0.5 dB at ss_cold. The nfet pair gives almost all of it, 17.2 nV/rtHz of input-referred flicker at 1 MHz at tt through K_bias of 17.3 MHz/V. The pfet pair has 2.0 nV/rtHz through K_pgate of 28.7 MHz/V.
 
-In that CI run the model bench took 442 to 449 s of ngspice CPU and 256 to 267 s of wall time a corner for the drive and oscillator runs (three at once), and 207 to 215 s and 128 to 130 s for the phase-noise runs. The shifted pfet-gate runs and the common-mode .noise run add 27 to 55 s of CPU a corner (model at each corner, run here). The fault bank_unit_weight (the fourth unit left on band1, in the schematic and the drawing) moves the model's agreement to 2.44% at tt, 2.69% at ss_cold and 2.24% at ff_hot, because the model keeps the bank's binary weighting.
+In that CI run the model bench took 443 to 468 s of ngspice CPU and 262 to 274 s of wall time a corner for the drive and oscillator runs (three at once), and 219 to 238 s and 122 to 137 s for the phase-noise runs. The shifted pfet-gate runs and the common-mode .noise run add 27 to 55 s of CPU a corner (model at each corner, run here). The fault bank_unit_weight (the fourth unit left on band1, in the schematic and the drawing) moves the model's agreement to 2.44% at tt, 2.70% at ss_cold and 2.24% at ff_hot, because the model keeps the bank's binary weighting.
 
 Two make targets run the model outside CI through bench/model_sweeps.toml. `make phase-noise-band` gives the estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs band 3 at vtune 0.85 V at all eight bias codes against an oscillator run at each code, with its plot doc/model_codes.png. Their tables are in the datasheet (Phase noise, Bias code), from runs on 72b1723.
 
@@ -292,11 +310,11 @@ Ten equal units under a W = 20 pfet header gave d vvar / d vdd of 0.707 at ss_co
 
 ### Varactor gate over 1.95 V with vtune at 0 V (open)
 
-DR18 in the plan's review predicted that an empty loop filter would overstress the varactor, and the stress bench confirms it. With vtune at 0 V the accumulated gate sits at vvar plus about 0.75 of the tank swing, 1.980 V gate to well at ff_hot (stress at ff_hot) and 2.036 V at ff_cold_1v89 (char.py ends), against 1.95 V. At tt it is 1.894 V. With the core and varactor extracted the stress bench read 1.967 V at ff_hot (CI run of 62251c4), and with every drawn leaf extracted it still reads 1.967 V (CI run of 71dfbbc), with 2.028 V at ff_cold_1v89 (make crossings). The row stands unmet in the pending list with the attempts of the next note, because every change that brought this peak down lost the top of the tuning range at the fast-hot corners.
+DR18 in the plan's review predicted that an empty loop filter would overstress the varactor, and the stress bench confirms it. With vtune at 0 V the accumulated gate sits at vvar plus about 0.75 of the tank swing, 1.980 V gate to well at ff_hot (stress at ff_hot) and 2.036 V at ff_cold_1v89 (char.py ends), against 1.95 V. At tt it is 1.894 V. With the core and varactor extracted the stress bench read 1.967 V at ff_hot (CI run of 62251c4), and with every drawn leaf extracted it reads 1.966 V (CI run of 4247b71), with 2.029 V at ff_cold_1v89 (make crossings). The row stands unmet in the pending list with the attempts of the next note, because every change that brought this peak down lost the top of the tuning range at the fast-hot corners.
 
 ### Kvco flat at the ends of vtune (open)
 
-The kvco bench gives a ratio of greatest to least local Kvco of 5.67 at tt, 9.37 at ss_cold and 4.22 at ff_hot (kvco at each corner), and 30.3 at ff_hot_1v71 and 8.98 at ff_cold_1v89 (char.py ends), against 8. With the core and varactor extracted they were 5.88, 9.49 and 4.05 at tt, ss_cold and ff_hot (CI run of 62251c4), and with every drawn leaf extracted they are 5.63, 9.09 and 3.83 (CI run of 71dfbbc). At ss_cold the bottom of the range is flat (band 7 rises 3.1 MHz from vtune 0.2 to 0.42 V) because the gate never leaves accumulation. At ff_hot_1v71 the top is flat (band 0 rises 1.7 MHz from 1.28 to 1.5 V) because the gate's negative swing reaches inversion, with holes supplied by the source and drain on vtune. The swing-averaged C-V falls only between its inversion minimum and about 0.6 V above the accumulation edge. With vvar proportional to vdd that window can't cover vtune 0.2 to 1.5 V at both 1.71 V corners and also keep vvar plus the accumulated swing under 1.95 V at 1.89 V.
+The kvco bench gives a ratio of greatest to least local Kvco of 5.67 at tt, 9.37 at ss_cold and 4.22 at ff_hot (kvco at each corner), and 30.3 at ff_hot_1v71 and 8.98 at ff_cold_1v89 (char.py ends), against 8. With the core and varactor extracted they were 5.88, 9.49 and 4.05 at tt, ss_cold and ff_hot (CI run of 62251c4), and with every drawn leaf extracted they are 5.63, 9.09 and 3.83 (CI run of 4247b71). At ss_cold the bottom of the range is flat (band 7 rises 3.1 MHz from vtune 0.2 to 0.42 V) because the gate never leaves accumulation. At ff_hot_1v71 the top is flat (band 0 rises 1.7 MHz from 1.28 to 1.5 V) because the gate's negative swing reaches inversion, with holes supplied by the source and drain on vtune. The swing-averaged C-V falls only between its inversion minimum and about 0.6 V above the accumulation edge. With vvar proportional to vdd that window can't cover vtune 0.2 to 1.5 V at both 1.71 V corners and also keep vvar plus the accumulated swing under 1.95 V at 1.89 V.
 
 Each attempt below was run on a variant netlist in build/ that was not kept. The first three were screened with the swing-averaged capacitance method of char.py ceff and a tank model fitted to the kvco bench, the others with char.py ends (the kvco and stress benches at a corner). In the 0.72 and 0.85 trials the second tap was an ideal scaled copy of vvar, so they test the bias split and not a divider.
 
@@ -328,6 +346,18 @@ The first drawing of vco_bias_dac had a W = 20 pfet header. It dropped 33 mV at 
 ### CI over its time with every leaf extracted
 
 The first CI run with every leaf extracted (72b1723) took 40.4 minutes and 281 CPU-minutes, against 30 and 180, and the model bench stopped at its 10-minute time-out at all three corners. The extracted bank, DAC, reference and buffer make every macro run slower, the model bench had gained the pfet-gate runs, and it started last, after about 20 minutes, on a machine already running 16 simulations. The model bench now runs first, with its core drive runs ahead of its oscillator runs and a 20-minute time-out, the tune and kvco benches run at an 8 ps step and the startup bench 200 ns (Every leaf in the macro benches, above). The next CI run (71dfbbc) took 22.9 minutes and 169.0 CPU-minutes. We also tried ngspice's KLU solver for every run, which gave the same oscillator waveforms in about 0.88 of the CPU time (bands 0 and 1 at tt, the model bench's oscillator deck), but ngspice 45 refuses .noise with KLU, so the model's noise runs failed and it was left out.
+
+### Top-level parasitics over the 30 fF estimate
+
+The macro benches carried 30 fF from each tank node to ground for the top-level wiring until the macro was drawn. Its extraction, less its leaves' own, gave 40.6 fF from tankp and 38.1 fF from tankn to ground and 7.7 fF between them, with the centring MIMs at 18.65 um (make top-wiring). That is about 12 fF more differential capacitance than the estimate, which would have taken about 22 MHz off each end of the range. Most of it is the fringe of the centring MIMs' top plates, which Magic extracts beside the MIM device. The centring MIMs gave the excess up, from 18.65 to 18.30 um, and the loads were extracted again at that size. The top of the range at tt moved from 2.6600 to 2.6624 GHz (tune at tt).
+
+### Leaf pins missed at the first LVS of the macro
+
+The first drawing of the macro left the DAC's code and enable pins and the buffer's enable unconnected (signoff extract, LVS mismatch). Their wires landed at the centre of the bounding box of each pin's metal, which is an L there, and so missed it. The macro now lands every logic wire on the leaf's labelled pin rectangle.
+
+### ngspice stopped at the last step of the tuning-ends deck
+
+On the schematic leaves, the tuning-ends deck at an 8 ps step stopped with "Timestep too small" after it had written every point. With the schematic DAC every internal step ran at the 8 ps limit, and the last one fell about 1e-21 s short of 30 ns. The deck holds its maximum step at 7.99 ps, which moves the frequencies by under 0.001%. The extracted DAC does not show it.
 
 ### Core stopped at ss_cold with vbn at 0.5 of vdd
 
