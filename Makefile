@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/vco.toml
 
-.PHONY: deps chain test signoff char codes layout lef top-wiring layout-png crossings datasheet-png \
+.PHONY: deps chain test signoff logic flow band-search tables char codes layout lef top-wiring layout-png crossings datasheet-png \
 	phase-noise-band model-codes
 
 deps:
@@ -110,3 +110,21 @@ layout-png: deps
 # datasheet plots in doc/ from the runs of `make signoff`, or RUNS=another run folder
 datasheet-png: deps
 	$(PYTHON) doc/plots.py $(RUNS)
+
+# band search: the Icarus bench and reset test around the model's tables, and the stock flow, in
+# build/logic/ and build/flow/
+logic:
+	bash bench/logic/run.sh tb_band_search build/logic
+	bash bench/logic/run.sh tb_reset build/logic
+
+flow:
+	bash flow/run.sh build/flow
+
+# the search closed on the macro's extraction at the three corners, side by side, about 20 minutes
+band-search: deps layout
+	$(SIGNOFF) sim signoff/macro.toml band_search_closed --corner tt,ss_cold,ff_hot -j 3 \
+	  --out build/band_search
+
+# the logic bench's tables from a model run folder, MODEL_RUNS=.../spec/model RUN="the run's name"
+tables: deps
+	$(PYTHON) model/table.py $(MODEL_RUNS) --run "$(RUN)"

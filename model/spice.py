@@ -88,14 +88,17 @@ def deck(corner, name, title, values=None, macro=False, run=None):
     return run
 
 
-def run(corner, name):
-    """Run NAME.sp in the run folder, one thread, and raise RunError on any failure."""
+def run(corner, name, check=None):
+    """Run NAME.sp in the run folder, one thread, and raise RunError on any failure. check, if
+    given, takes the log's text and the exit status in place of the usual test."""
     log = os.path.join(corner.folder, f"{name}.log")
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder,
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
     with open(log, errors="replace") as handle:
         text = handle.read()
+    if check is not None:
+        return check(text.replace("\r", "\n"), status, log)
     failure = FAILURES.search(text)
     if status != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit status {status}"

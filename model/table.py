@@ -2,6 +2,7 @@
 import argparse
 import csv
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -110,6 +111,29 @@ def include_text(curve, corner, run):
             vtune = VTUNE_FIRST + index * VTUNE_STEP
             lines.append(f"`VCO_POINT({band}, {index}, {vtune:.2f}, {curve[band][index]:.3f})")
     return "\n".join(lines) + "\n"
+
+
+POINT = re.compile(r"^`VCO_POINT\((\d+), (\d+), ([-\d.]+), ([-\d.]+)\)$")
+
+
+def read_include(path):
+    """A generated table read back, as read_curves gives it."""
+    curve = [[None] * VTUNE_POINTS for _ in range(BANDS)]
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if not line or line.startswith("//"):
+                continue
+            match = POINT.match(line)
+            if match is None:
+                raise TableError(f"{path}: unreadable line {line!r}")
+            band, index = int(match.group(1)), int(match.group(2))
+            if not 0 <= band < BANDS or not 0 <= index < VTUNE_POINTS:
+                raise TableError(f"{path}: band {band}, point {index} is off the grid")
+            curve[band][index] = float(match.group(4))
+    if any(value is None for row in curve for value in row):
+        raise TableError(f"{path}: grid points missing")
+    return curve
 
 
 def main(argv=None):

@@ -1,39 +1,42 @@
 #!/usr/bin/env bash
-# Band search logic benches under Icarus, in $SIGNOFF_DIR or the folder given
+# Band search logic bench under Icarus: run.sh tb_band_search|tb_reset [folder], in $SIGNOFF_DIR by default
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-work=${1:-${SIGNOFF_DIR:-$root/build/logic}}
+bench=${1:?usage: run.sh tb_band_search|tb_reset [folder]}
+work=${2:-${SIGNOFF_DIR:-$root/build/logic}}
+case "$bench" in
+  tb_band_search) figure=band_search_failures ;;
+  tb_reset) figure=band_search_unknowns ;;
+  *) echo "run.sh: unknown bench $bench" >&2; exit 2 ;;
+esac
 mkdir -p "$work"
 cd "$root"
 
-sources=(rtl/vco_band_search.sv bench/logic/vco_model.sv)
+# under signoff, the macro it runs must carry the pins that the logic drives
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+  python3 bench/logic/pins.py "$SIGNOFF_NETLIST"
+fi
+
+sources=(rtl/vco_band_search.sv bench/logic/vco_model.sv "bench/logic/$bench.sv")
 flags=(-g2012 -Wall -Wno-timescale -I bench/logic/tables)
-status=0
 
-for bench in tb_band_search tb_reset; do
-  if ! iverilog "${flags[@]}" -o "$work/$bench.vvp" "${sources[@]}" "bench/logic/$bench.sv" \
-      > "$work/$bench.build.log" 2>&1; then
-    cat "$work/$bench.build.log" >&2
-    echo "$bench: iverilog failed" >&2
-    status=1
-    continue
-  fi
+if ! iverilog "${flags[@]}" -o "$work/$bench.vvp" "${sources[@]}" > "$work/$bench.build.log" 2>&1; then
+  cat "$work/$bench.build.log" >&2
+  echo "$bench: iverilog failed" >&2
+  exit 1
+fi
 
-  if ! vvp -n "$work/$bench.vvp" > "$work/$bench.log" 2>&1; then
-    tail -20 "$work/$bench.log" >&2
-    echo "$bench: vvp failed" >&2
-    status=1
-    continue
-  fi
+if ! vvp -n "$work/$bench.vvp" > "$work/$bench.log" 2>&1; then
+  tail -20 "$work/$bench.log" >&2
+  echo "$bench: vvp failed" >&2
+  exit 1
+fi
 
-  # A bench that ran prints its closing figure last. Failing cases are listed above the figures.
-  grep '^FAIL ' "$work/$bench.log" || true
-  grep -E '^[a-z_]+ = [-0-9.]+$' "$work/$bench.log"
-  if ! grep -qE '^band_search_(failures|unknowns) = [0-9]+$' "$work/$bench.log"; then
-    echo "$bench: no closing figure in $work/$bench.log" >&2
-    status=1
-  fi
-done
-
-exit $status
+# Failing cases are listed above the figures. A bench that ran prints its closing figure last.
+grep '^FAIL ' "$work/$bench.log" || true
+grep -E '^[a-z_]+ = [-0-9.]+$' "$work/$bench.log"
+if ! grep -qE "^$figure = [0-9]+$" "$work/$bench.log"; then
+  echo "$bench: no $figure in $work/$bench.log" >&2
+  exit 1
+fi

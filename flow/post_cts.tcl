@@ -1,0 +1,10 @@
+# Timing repair after the clock tree, with port budgets from its mean arrival
+
+set ::clock_tree_built 1
+source $::env(BAND_SEARCH_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

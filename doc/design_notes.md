@@ -359,6 +359,22 @@ The first drawing of the macro left the DAC's code and enable pins and the buffe
 
 On the schematic leaves, the tuning-ends deck at an 8 ps step stopped with "Timestep too small" after it had written every point. With the schematic DAC every internal step ran at the 8 ps limit, and the last one fell about 1e-21 s short of 30 ns. The deck holds its maximum step at 7.99 ps, which moves the frequencies by under 0.001%. The extracted DAC does not show it.
 
+### Band search fb counter over its period at the slow corner
+
+The first stock-flow run of vco_band_search built the 12-bit fb counter's incrementer from the platform's half-adder map, a ripple chain that missed the 6.25 ns fb period by 0.19 ns at ss_n40C_1v60 with the 5% derate, and the flow's timing repair could not close it. The flow now leaves ADDER_MAP_FILE empty, so synthesis maps the adder itself. The setup slack at the slow corner became +1.18 ns, and the cell count rose from 1084 to about 1700 (flow/run.sh).
+
+### Start pulse lost in the closed-loop search
+
+In the first closed-loop run on the macro (band_search_closed, tt), the search never began. The bench released rst_n at 20 ns and gave the start pulse on the next clk cycle after 62.5 ns, but the clk-domain reset synchroniser releases the state machine only on the second clk edge after rst_n, at 78 ns, so the pulse fell inside reset. The bench now gives start after 125 ns, once both synchronisers have released and the tank has started.
+
+### ngspice's stop logged as a failure
+
+The closed-loop deck stops two clk cycles after done or error with ngspice's stop command, which logs "doAnalyses: pause requested" and "tran simulation interrupted". The project's log check took that for a failed analysis, and it also took the operating-point line of a node named error for an ngspice error, so all three corners read as failed although each search had ended on band 2. The command now removes that one expected stop from the log before the check, and fails on a second stop, and the done and error nodes carry a _pin suffix.
+
+### Closed-loop search over its CPU budget
+
+The closed-loop run with the logic under d_cosim cost about 24 CPU-minutes a corner on a loaded machine (4.36 us of simulated time at a 10 ps step), where the plan estimated about 650 s. ngspice lowers trtol to 1 for XSPICE devices, the divider's crossings reject about one step in sixteen, and loading the transistor models takes most of each step. The deck now runs at a 12 ps step, which cuts the time points by about 13% and keeps the frequency within about 0.15% of the 8 ps step (macro alone, band 3 at tt), a fifth of a count in the 28-cycle window. The planted bank-weight fault now fails band_overlap, which reruns only the tune bench, instead of model_agreement, which reran the whole model bench at three corners (about 11 CPU-minutes a corner). With the fault, band 2 holds three units where band 1 holds one, and the tune bench at tt (extracted leaves, on a patched copy) gave a gap of 14.5 MHz between them.
+
 ### Core stopped at ss_cold with vbn at 0.5 of vdd
 
 With an ideal vbn of 0.5 vdd the first core (C_c 0.3 pF) did not sustain oscillation at ss_cold and vtune 0.2 V, where the tank resistance is lowest. That run was a core bench with an ideal vbn source that is not part of the project. The cause was too little nfet transconductance at that bias. The DAC range now runs from 0.42 to 0.60 of vdd, and the code table above was taken at ss_cold.
