@@ -1,7 +1,7 @@
 Design review
 =============
 
-The faults that the design review found in the plan, with the case that shows each one, its severity, the fix and the test or run that covers it. Runs marked built exist in the project. Those marked not built yet belong to the automatic band search, which comes later. R2.1 and R2.2 came from a second reading of the plan, DR15 on from the review of the AC-coupled varactor, and DR20 on from the review of the drawn leaves.
+The faults that the design review found in the plan, with the case that shows each one, its severity, the fix and the test or run that covers it. Runs marked built exist in the project. R2.1 and R2.2 came from a second reading of the plan, DR15 on from the review of the AC-coupled varactor, and DR20 on from the review of the drawn leaves.
 
 .. list-table::
    :header-rows: 1
@@ -126,12 +126,12 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - At ss_cold channel 2420 falls to band 1 at vtune near 0.22 V, and between bands 4 and 7 the midpoint lies about 1 MHz under the upper band's reach
      - Final decision at about 0.6 of the step above the lower band's count, from the model's curves
-     - not built yet (the automatic band search)
+     - band_search_logic in signoff/macro.toml (built): the decision at 9/16 of the step, every channel from 2402 to 2480 MHz reached within vtune 0.25 to 1.45 V at the three corners' model tables, at least 0.269 V inside those limits, with 2.26 MHz counts (M = 18, window = 255)
    * - DR22
      - serious
      - A 3 us search run can't both fit and resolve a band
      - The count window is a static input port, and the run takes about 4 us with at least 100 counts
-     - not built yet (the automatic band search)
+     - band_search_closed in signoff/macro.toml (built): the routed RTL under d_cosim with window = 28 from its input port, @DR22@
    * - DR23
      - serious
      - Extracted leaves everywhere take CI past 30 minutes on 8 cores
@@ -151,7 +151,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - A missing or stopped divider output, a stale count or a target out of range runs the search to band 0 or 7 with no flag, and a 12-bit count wraps in band 0 at ff_hot
      - Saturating counter, count floor and ceiling, count time-out and an error output with done low
-     - not built yet (the automatic band search)
+     - band_search_logic in signoff/macro.toml (built): fb absent from reset, fb stopping mid-search and targets 5% beyond each end of the range each end with error high and done low, and band_search_reset finds no unknown output
    * - DR27
      - moderate
      - The plan counted 31 DAC units where the DAC has 43

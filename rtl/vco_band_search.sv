@@ -19,8 +19,8 @@ module vco_band_search (
   output logic        error
 );
 
-  // 8 cycles of 32 MHz is 250 ns after each band step
-  localparam int SETTLE = 8;
+  // 7 cycles of 32 MHz, 219 ns, from each band step to the gate
+  localparam int SETTLE = 6;
   // longest wait in clk cycles for fb's own domain to answer the gate
   localparam int ANSWER = 32;
   localparam int STILL = 2;

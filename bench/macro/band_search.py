@@ -16,8 +16,8 @@ SOURCES = [os.path.join(ROOT, "rtl", "vco_band_search.sv"),
 # CML divide-by-2 and the bench's divide-by-9
 M = 18
 CLK_MHZ = 32.0
-# About 115 counts at band 2, whose neighbours lie 2.6 counts or more away at every corner
-WINDOW = 28
+# At least 102 counts at every band the search tries, and band 2's neighbours 2.4 counts or more away
+WINDOW = 26
 BAND = 2
 CODE = 3
 STOP = "6u"

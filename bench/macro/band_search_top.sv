@@ -9,8 +9,8 @@ module band_search_top (
 
   localparam int DIVIDE = 9;
   localparam int HALF_PERIOD_PS = 15625;
-  localparam int RELEASE_PS = 20000;
-  localparam int START_PS = 125000;
+  localparam int RELEASE_PS = 10000;
+  localparam int START_PS = 80000;
   localparam int FINISH_CYCLES = 2;
 
   logic        clk = 1'b0;

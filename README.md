@@ -1,19 +1,23 @@
 # gotailless-vco
 
-gotailless-vco is a 2.4 GHz LC VCO hard macro on SKY130 (sky130A) for the fractional-N synthesizer of a 2.4 GHz wireless microcontroller. The core is a tail-less complementary cross-coupled pair. The pfet pair is DC-coupled and sets the tank common mode. The nfet gates are AC-coupled from the opposite tank node and biased from a 3-bit resistor-string DAC, so each capacitor band runs at its own bias code and the lossy low bands get more current than the high ones. The tank has AC-coupled pfet_01v8 accumulation varactors biased from their own reference (vvar), a 3-bit switched MIM bank and a lumped 5 nH inductor. A pseudo-differential buffer drives the clock input of a CML divide-by-2.
+gotailless-vco is a 2.4 GHz LC VCO hard macro on SKY130 (sky130A) for the fractional-N synthesizer of a 2.4 GHz wireless microcontroller. The core is a tail-less complementary cross-coupled pair. The pfet pair is DC-coupled and sets the tank common mode. The nfet gates are AC-coupled from the opposite tank node and biased from a 3-bit resistor-string DAC, so each capacitor band runs at its own bias code and the lossy low bands get more current than the high ones. The tank has AC-coupled pfet_01v8 accumulation varactors biased from their own reference (vvar), a 3-bit switched MIM bank and a lumped 5 nH inductor. A pseudo-differential buffer drives the clock input of a CML divide-by-2. Beside the macro, the synthesizable block vco_band_search picks the band for each channel by counting the divided VCO clock, and applies that band's bias code.
 
 ```
   +-- gotailless_vco, drawn macro, 188.5 x 132.8 um --------------------------+
-  | bias[2:0] --> [vco_bias_dac] --vbn--> [vco_core] <-- en   [vco_buffer] ---+--> outp, outn
-  | en -------------^                        |    |              ^     ^      |    (bench: CML /2)
-  |                               tankp =====+====|==============+=====|==+===+==> tankp --+
-  |                               tankn ==========+====================+=|+===+==> tankn --+
-  |                                                                      ||   |            |
-  |   band[2:0], en -----------------------------------> [vco_bank] -----++   |      [vco_inductor]
-  |   vtune -------------------------------------------> [vco_varactor] --+   |       5 nH, Q = 10
-  |   en -> [vco_vref] --vvar---------------------------------^               |       outside the macro
-  |   centring MIMs, 0.68 pF from each tank node to vss                       |
-  +---------------------------------------------------------------------------+
+  | bias[2:0] --> [vco_bias_dac] --vbn--> [vco_core] <-- en   [vco_buffer] ---+--> outp, outn --> CML /2 --+
+  | en -------------^                        |    |              ^     ^      |                            |
+  |                               tankp =====+====|==============+=====|==+===+==> tankp --+               |
+  |                               tankn ==========+====================+=|+===+==> tankn --+               |
+  |                                                                      ||   |            |               |
+  |   band[2:0], en -----------------------------------> [vco_bank] -----++   |      [vco_inductor]        |
+  |   vtune -------------------------------------------> [vco_varactor] --+   |       5 nH, Q = 10         |
+  |   en -> [vco_vref] --vvar---------------------------------^               |       outside the macro    |
+  |   centring MIMs, 0.68 pF from each tank node to vss                       |                            |
+  +---------------------------------------------------------------------------+                            |
+      ^ band[2:0], bias[2:0]                                                                               |
+      |                                                                                                    |
+  [vco_band_search] <-- fb = f_vco / M (synthesizer's divider, M >= 18) ----------------------------------+
+      clk 32 MHz, start, target, window in;  hold (vtune held at 0.85 V), done, error out
 ```
 
 ## Pins
@@ -35,6 +39,14 @@ The codes are fixed at design, with no per-part trim. Each is the lowest code th
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Code | 3 | 3 | 3 | 3 | 3 | 4 | 4 | 4 |
+
+## Band search
+
+`rtl/vco_band_search.sv` drives band[2:0] and bias[2:0] for a wanted channel. On a start pulse it raises hold (the synthesizer holds vtune at 0.85 V), counts fb = f_vco / M over `window` cycles of the 32 MHz clock at each trial band, and compares the count with `target` = f_channel x window / (M x 32 MHz). Three counts of a successive approximation find the two bands that bracket the channel, and a threshold at 9/16 of the step between their counts picks one. It ends with done high, or with error high and done low when fb is missing or stops, a count is out of range, or no band reaches the target. The datasheet, Band search, has its ports and timing.
+
+| Check (signoff/macro.toml) | Result |
+|---|---|
+@BANDROWS@
 
 ## Results
 
@@ -87,7 +99,7 @@ Three planted faults are caught by their own rows: buffer_input_phase (the tankn
     make chain      # main job: installs the Python packages, draws the layout, then runs the chain bench at tt and prints the VCO frequency and divider ratio
     make test       # installs the Python packages and runs the measurement and model tests
 
-`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout and writes the macro's LEF (`make lef`, which writes build/gds/ and build/lef/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, `make lef` writes the macro's abstract view to build/lef/, `make top-wiring` rewrites bench/top_wiring.sp from the extraction of the macro and its leaves, `make macro-crossings` runs the macro's tuning-ends deck on its full extraction at the five crossings, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes).
+`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout and writes the macro's LEF (`make lef`, which writes build/gds/ and build/lef/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`, the macro's first. It needs Icarus Verilog (iverilog, vvp), Yosys and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` for the band search. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, `make lef` writes the macro's abstract view to build/lef/, `make top-wiring` rewrites bench/top_wiring.sp from the extraction of the macro and its leaves, `make macro-crossings` runs the macro's tuning-ends deck on its full extraction at the five crossings, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes). For the band search, `make logic` runs its Icarus bench and reset test (seconds), `make flow` the stock OpenROAD flow (about 4 minutes on two cores), `make band-search` the closed-loop search at the three corners side by side (about 25 minutes), and `make tables MODEL_RUNS=... RUN=...` rewrites the bench's tables under bench/logic/tables/ from a model run's curves.
 
 On this machine (8 cores) the CI run of 4247b71 took 20.9 minutes of wall time and 153.0 CPU-minutes of user time: `make test` and `make lef` first, then `signoff run signoff/macro.toml` (56 s on two cores) and `signoff run signoff/tank.toml` (74 s on two cores) beside `signoff run signoff/vco.toml` (1221 s on eight). A machine with 2 cores would need about 77 minutes for the same CPU time.
 
@@ -102,10 +114,12 @@ On this machine (8 cores) the CI run of 4247b71 took 20.9 minutes of wall time a
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a block, the macro gotailless_vco, and the inductor that the benches place outside it |
-| bench/ | ngspice benches (chain, tune, startup, idd, pushing, kvco, stress), the pin drive, the code table, the CML divider, the shared probe list, the macro's top-level parasitics as fixed loads (top_wiring.sp), bench/block/ for the drawn blocks alone, bench/macro/ for the drawn macro, bench/char/ for characterisation, bench/model/ for the model's decks, and the configurations of the crossings and the model sweeps |
+| rtl/ | vco_band_search, the automatic band search |
+| flow/ | the stock OpenROAD flow for vco_band_search on sky130hd (run.sh, config.mk, constraint.sdc and its report script) |
+| bench/ | ngspice benches (chain, tune, startup, idd, pushing, kvco, stress), the pin drive, the code table, the CML divider, the shared probe list, the macro's top-level parasitics as fixed loads (top_wiring.sp), bench/block/ for the drawn blocks alone, bench/macro/ for the drawn macro and the closed-loop band search, bench/logic/ for the band search's Icarus bench, reset test and the model's tables, bench/char/ for characterisation, bench/model/ for the model's decks, and the configurations of the crossings and the model sweeps |
 | measure/ | frequency, amplitude, start-up and stress measurements on the benches' wrdata output |
-| model/ | the Python model (tank, drive-run readers, ISF and phase noise) and the model bench's command, with its decks in bench/model/ |
+| model/ | the Python model (tank, drive-run readers, ISF and phase noise), the model bench's command, with its decks in bench/model/, and the writer of the band search's tables (table.py) |
 | layout/ | the klayout.db scripts that draw the six leaves (draw.py, with vref.py, bias_dac.py and buffer.py) and the macro (macro.py), their device primitives, the Magic script of the LEF (lef.tcl) and the writer of bench/top_wiring.sp |
-| signoff/ | vco.toml (the macro benches, each leaf extracted), tank.toml (the drawn leaves alone), macro.toml (the drawn macro on its full extraction), the specification's vco.limits.toml, and the pending list |
+| signoff/ | vco.toml (the macro benches, each leaf extracted), tank.toml (the drawn leaves alone), macro.toml (the drawn macro on its full extraction and the band search), the specification's vco.limits.toml, and the pending list |
 | tests/ | tests of the measurements, their cases, and the planted faults |
 | doc/ | datasheet, design notes, the design review table, the datasheet's plots and their script, and the layout pictures |

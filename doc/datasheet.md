@@ -308,6 +308,37 @@ The bank misses its on over off ratio because the switch wiring raises the off c
 
 The specification's rows hold at all five, with at least 37.9 MHz above 2.52 GHz and 44.2 MHz below 2.36 GHz. The macro's own tuning-ends deck on its full extraction gives the same ends within 0.2 MHz (Layout, above). The peak device voltage misses are the varactor with vtune at 0 V, as at ff_hot. Within the vtune range the worst peak is 1.941 V at ff_cold_1v89, in the core. The Kvco ratio misses at four of the five crossings (9.47, 34.01, 8.75 and 8.71, met at ff_hot_rc_high with 4.15).
 
+## Band search
+
+vco_band_search (`rtl/vco_band_search.sv`, synthesisable SystemVerilog) picks the band for a channel and applies that band's bias code from the table above, so the synthesizer needs no software for either. It sits beside the macro and drives its band and bias pins, and its hold output tells the synthesizer to hold vtune at 0.85 V while it counts.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | reference clock, 32 MHz |
+| rst_n | input | asynchronous reset, active low, released through a two-stage synchroniser in each clock domain |
+| start | input | a one-cycle pulse begins a search |
+| fb | input | the divided VCO clock, f_vco / M, with M of 18 or more so that fb stays at or under 160 MHz |
+| target[11:0] | input | fb edges expected in one count window for the wanted channel |
+| window[7:0] | input | count window in clk cycles, static during a search |
+| band[2:0], bias[2:0] | output | to the macro's band and bias pins, bias from the code table |
+| hold | output | high while searching, and vtune is held at 0.85 V |
+| done | output | high when band and bias are final |
+| error | output | high, with done low, when a count is out of range, fb stops, or no band reaches the target |
+
+After start, each trial band is held for seven clk cycles (219 ns) before the count begins, because a band step that turns bank units off takes about 100 ns to settle within 1 MHz. A successive approximation over the three band bits finds the two neighbouring bands whose counts bracket the target. The choice between them is made at 9/16 of the step above the lower band's count, not at the midpoint, because at 0.85 V a band sits about a third of the way up its range at ss_cold and the nearer band can miss the channel. The fraction comes from the model's curves at the three corners (`python3 model/table.py`). fb is counted in its own clock domain by a 12-bit counter that saturates, and the count is read in the clk domain only once the gate has closed and the counter is still. A count that is saturated or more than a quarter away from the target, no answer from the fb domain within 32 clk cycles, or a target beyond the reach of band 0 or band 7 ends the search with error high and done low.
+
+The synthesizer sets target to f_channel x window / (M x 32 MHz), rounded. With M = 18 and window = 255, one count is 2.26 MHz of VCO frequency. A count of 1 MHz would need a window of 576 cycles, beyond the 8-bit port, and the margins below are with 2.26 MHz counts. A search takes three counts, 25.4 us at window = 255, and 33.9 us when band 0 needs a fourth.
+
+| Check | Run | Result |
+|---|---|---|
+| Every channel from 2402 to 2480 MHz in 2 MHz steps, reached by the chosen band within vtune 0.25 to 1.45 V | band_search_logic: Icarus around the model's tables of each corner, from the model bench of the CI run of 4247b71 | 40 of 40 at each corner. Least distance from 0.25 or 1.45 V: 0.269 V at tt, 0.289 V at ss_cold, 0.284 V at ff_hot |
+| fb absent from reset, fb stopping mid-search, targets 5% beyond each end of the range | band_search_logic | error high and done low in every case, 0 failures in all |
+| No unknown output after reset or during 15 searches | band_search_reset (Icarus) | 0 unknowns |
+| Search closed on the macro's full extraction, target at band 2's 0.85 V frequency in the model, window = 28 | band_search_closed, one ngspice run a corner with the logic under d_cosim | @CLOSED@ |
+| Stock OpenROAD flow on sky130hd, 5% derate | band_search_flow | @FLOW@ |
+
+In the closed-loop run the logic is compiled by Icarus and runs inside ngspice through d_cosim. The macro is kicked from its operating point, and fb comes from the buffer through the CML divide-by-2 and a divide-by-9 in the bench, so M = 18. The window of 28 cycles gives at least 100 counts, with band 2's neighbours at least two counts away from the target at every corner. The deck stops two clk cycles after done or error and reads every pin there.
+
 ## Open items
 
 | Item | State |
