@@ -373,7 +373,11 @@ The closed-loop deck stops two clk cycles after done or error with ngspice's sto
 
 ### Closed-loop search over its CPU budget
 
-The closed-loop run with the logic under d_cosim cost about 24 CPU-minutes a corner on a loaded machine (4.36 us of simulated time at a 10 ps step), where the plan estimated about 650 s. ngspice lowers trtol to 1 for XSPICE devices, the divider's crossings reject about one step in sixteen, and loading the transistor models takes most of each step. The deck now runs at a 12 ps step, which cuts the time points by about 13% and keeps the frequency within about 0.15% of the 8 ps step (macro alone, band 3 at tt), a fifth of a count in the 28-cycle window. The planted bank-weight fault now fails band_overlap, which reruns only the tune bench, instead of model_agreement, which reran the whole model bench at three corners (about 11 CPU-minutes a corner). With the fault, band 2 holds three units where band 1 holds one, and the tune bench at tt (extracted leaves, on a patched copy) gave a gap of 14.5 MHz between them.
+The closed-loop run with the logic under d_cosim costs far more than the plan's 650 s a corner. On a quiet machine the macro's extraction alone runs at about 0.2 s of CPU a simulated ns at a 10 ps step, and d_cosim adds about 31%, because ngspice lowers trtol to 1 for XSPICE devices and the divider's crossings reject about one step in sixteen (100 ns runs at tt with and without the logic). On a loaded machine the same run costs about twice as much. The first CI run with the band search (523fc11, window 28, 10 to 12 ps) took 39.9 minutes and 240 CPU-minutes.
+
+Three changes followed. The deck runs at a 12 ps step, which keeps the tank within about 0.15% of its frequency at 8 ps (macro alone, band 3 at tt), a fifth of a count. The window is 26 cycles, the band settle 7 clk cycles (219 ns), and the start 109 ns after reset, so the run is 3.95 us long. The planted bank-weight fault now fails band_overlap, which reruns only the tune bench, instead of model_agreement, which reran the whole model bench (about 11 CPU-minutes a corner). With the fault, band 2 holds three units where band 1 holds one, and the tune bench at tt (extracted leaves, on a patched copy) gave a gap of -14.5 MHz between them. CI now runs about one simulation a core.
+
+The next CI run (b2712f2) still took 35.5 minutes and 238.7 CPU-minutes, and each closed-loop corner about 33 CPU-minutes. This is open, and listed in signoff/pending. Not yet tried: ngspice's bypass option, which saved about 7% on the macro alone but moved its frequency by 0.03%, and a CI order that runs the closed-loop searches before the model bench rather than beside it.
 
 ### Core stopped at ss_cold with vbn at 0.5 of vdd
 
