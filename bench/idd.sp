@@ -18,6 +18,9 @@ Cdn divn 0 10f
 .param kick = 2m
 Ikick tankp tankn pulse(0 {kick} 0.1n 20p 20p 200p 1)
 
+* KLU gives the default solver's waveforms in less CPU time; it is kept off .noise runs.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

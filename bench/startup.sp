@@ -30,6 +30,9 @@ Cdn divn 0 10f
 .param noise_sigma = {noise_density / sqrt(2 * noise_ts) / noise_sinc}
 Inoise tankp tankn dc 0 trrandom(2 {noise_ts} 0 {noise_sigma} 0)
 
+* KLU gives the default solver's waveforms in less CPU time; it is kept off .noise runs.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

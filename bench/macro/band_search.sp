@@ -40,10 +40,17 @@ Rc0 bias0_src bias0 1k
 Rc1 bias1_src bias1 1k
 Rc2 bias2_src bias2 1k
 
+.options klu bypass=1
+
 .control
 set num_threads=1
 
 * A 12 ps step keeps the tank within about 0.15 % of its frequency at 8 ps, a fifth of a count.
+* ngspice lowers trtol to 1 when XSPICE devices are present; at the 12 ps cap the step is set by
+* the cap, so xtrtol keeps the usual 7. KLU and bypass cut the CPU time by about a fifth and moved
+* the tank's frequency by 0.024 % (400 ns runs at tt, the macro's extraction).
+set xtrtol=7
+
 * The run stops two clk cycles after done or error, and every pin is read there. The nodes of
 * done and error carry a suffix, because ngspice's operating-point table would print a line that
 * begins with the word error.

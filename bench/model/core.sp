@@ -28,6 +28,9 @@ Vn tankn hn sin(0 {amp / 2} @FREQ@ 0 0 180)
 Vn3 hn cm sin(0 {third * amp / 2} {3 * @FREQ@} 0 0 {phase + 180})
 Ccm cm 0 2p
 
+* KLU gives the default solver's waveforms in less CPU time; it is kept off .noise runs.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

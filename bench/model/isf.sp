@@ -19,6 +19,9 @@ Ikick tankp tankn pulse(0 2m 0.1n 20p 20p 200p 1)
 * test charge, moved from tankn into tankp
 Iinj tankn tankp pwl(@PULSES@)
 
+* KLU gives the default solver's waveforms in less CPU time; it is kept off .noise runs.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -19,6 +19,9 @@ Cdn divn 0 10f
 * comparison is not a start-up test.
 Ikick tankp tankn pulse(0 6m 0.1n 20p 20p 200p 1)
 
+* KLU gives the default solver's waveforms in less CPU time; it is kept off .noise runs.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -33,6 +33,9 @@ Vxn fix_n cm dc 0 ac 0.5 180
 
 Vcm cm 0 @VCM@
 
+* KLU gives the default solver's waveforms in less CPU time; it is kept off .noise runs.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -12,6 +12,9 @@ Vcm cm 0 @VCM@
 Vp tankp cm sin(0 {amp / 2} @FREQ@ 0 0 0)
 Vn tankn cm sin(0 {amp / 2} @FREQ@ 0 0 180)
 
+* KLU gives the default solver's waveforms in less CPU time; it is kept off .noise runs.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
