@@ -126,17 +126,17 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - At ss_cold channel 2420 falls to band 1 at vtune near 0.22 V, and between bands 4 and 7 the midpoint lies about 1 MHz under the upper band's reach
      - Final decision at about 0.6 of the step above the lower band's count, from the model's curves
-     - band_search_logic in signoff/macro.toml (built): the decision at 9/16 of the step, every channel from 2402 to 2480 MHz reached within vtune 0.25 to 1.45 V at the three corners' model tables, at least 0.252 V inside those limits (CI run of b2712f2), with 2.26 MHz counts (M = 18, window = 255)
+     - band_search_logic in signoff/macro.toml (built): the decision at 9/16 of the step, every channel from 2402 to 2480 MHz reached within vtune 0.25 to 1.45 V at the three corners' model tables, at least 0.252 V inside those limits (CI run of b80b430), with 2.26 MHz counts (M = 18, window = 255)
    * - DR22
      - serious
      - A 3 us search run can't both fit and resolve a band
      - The count window is a static input port, and the run takes about 4 us with at least 100 counts
-     - band_search_closed in signoff/macro.toml (built): the routed RTL under d_cosim with window = 26 from its input port, band 2 and code 3 at tt, ss_cold and ff_hot in 3.80 us from start with at least 102 counts a window (CI run of b2712f2); each corner took about 33 CPU-minutes in that run, not 650 s
+     - band_search_closed in signoff/macro.toml (built): the routed RTL under d_cosim with window = 26 from its input port, band 2 and code 3 at tt, ss_cold and ff_hot in 3.80 us from start with at least 102 counts a window (CI run of b80b430); a corner takes about 13 CPU-minutes (ss_cold alone, 783 s of user time), not the plan's 650 s
    * - DR23
      - serious
      - Extracted leaves everywhere take CI past 30 minutes on 8 cores
      - Configurations side by side, the tune bench shortened to its measured window, one shared probe list, a CPU table with measured times
-     - the CI log gives each configuration's time and the README its total (built). With the band search the CI run of b2712f2 took 35.5 minutes and 238.7 CPU-minutes on 8 cores, over both budgets, and the closed-loop runs took about 33 CPU-minutes a corner
+     - the CI log gives each configuration's time and the README its total (built). With the band search the CI run of b2712f2 took 35.5 minutes and 238.7 CPU-minutes on 8 cores, over both budgets. With KLU in the transient decks, xtrtol and bypass in the closed-loop deck and two CI lanes, the CI run of b80b430 on a clean clone took 23.4 minutes and 138.4 CPU-minutes
    * - DR24
      - moderate
      - Ideal wire loads in the macro subcircuit fail LVS once the macro is drawn, and a probe two levels into a drawn cell does not resolve
@@ -146,7 +146,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - The bank and buffer faults patched only schematics, which would fail the match once those blocks run from extraction
      - A fault in a drawn block patches its drawing and its schematic together and is rebuilt by its build command
-     - signoff's faults check (built): bank_unit_weight caught by band_overlap and buffer_input_phase by function_tt, each with its layout redrawn (CI run of b2712f2); band_overlap went to -14.5 MHz at tt under bank_unit_weight on a patched copy
+     - signoff's faults check (built): bank_unit_weight caught by band_overlap and buffer_input_phase by function_tt, each with its layout redrawn (CI run of b80b430); under bank_unit_weight band_overlap read -8.3 to -22.2 MHz over the three corners in that run
    * - DR26
      - moderate
      - A missing or stopped divider output, a stale count or a target out of range runs the search to band 0 or 7 with no flag, and a 12-bit count wraps in band 0 at ff_hot

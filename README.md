@@ -51,7 +51,7 @@ The codes are fixed at design, with no per-part trim. Each is the lowest code th
 | Closed on the macro's full extraction in ngspice, logic under d_cosim, target at band 2, window = 26 (band_search_closed) | band 2 with code 3 and done high at tt, ss_cold and ff_hot, 3.80 us from start, at least 102 counts a window |
 | Stock OpenROAD flow on sky130hd, slow and fast Liberty with a 5% derate (band_search_flow) | 0 DRC and 0 antenna violations; worst setup slack 1.146 ns slow and 4.645 ns fast, worst hold 0.470 ns slow and 0.128 ns fast |
 
-The figures are from the CI run of b2712f2 (signoff/macro.toml, SIGNOFF PASS). At window = 255 a search takes at most 33.6 us, and one count is 2.26 MHz of VCO frequency with M = 18.
+The figures are from the CI run of b80b430 (signoff/macro.toml, SIGNOFF PASS). At window = 255 a search takes at most 33.6 us, and one count is 2.26 MHz of VCO frequency with M = 18.
 
 ## Results
 
@@ -95,7 +95,7 @@ The drawn leaves alone, on their extraction (`signoff run signoff/tank.toml`, ze
 | vco_bias_dac | Least rise of vbn between adjacent codes (dac_codes) | above 0 | 30.2 mV | 29.3 mV | 30.1 mV |
 | vco_buffer | Output into the divider, 1.6 V differential 2.44 GHz drive (buffer_out) | at least 400 mVpp | 1755 mVpp | 1883 mVpp | 1649 mVpp |
 
-Four planted faults are caught by their own rows (CI run of b2712f2): buffer_input_phase (the tankn input MIM tied to tankp, in the schematic and the drawing) by function_tt, bank_unit_weight (the fourth bank unit on band1, in the schematic and the drawing, which opens a gap between bands 1 and 2) by band_overlap, band_search_slip (band 4 given code 4 in the logic's code table) by band_search_failures, and core_pfet_gate_side (the core pfet gate lines strapped to the tank bus on their own side, in the drawing only) by the LVS of signoff/tank.toml.
+Four planted faults are caught by their own rows (CI run of b80b430): buffer_input_phase (the tankn input MIM tied to tankp, in the schematic and the drawing) by function_tt, bank_unit_weight (the fourth bank unit on band1, in the schematic and the drawing, which opens a gap between bands 1 and 2) by band_overlap, band_search_slip (band 4 given code 4 in the logic's code table) by band_search_failures, and core_pfet_gate_side (the core pfet gate lines strapped to the tank bus on their own side, in the drawing only) by the LVS of signoff/tank.toml.
 
 ## Set-up and use
 
@@ -104,17 +104,17 @@ Four planted faults are caught by their own rows (CI run of b2712f2): buffer_inp
     make chain      # main job: installs the Python packages, draws the layout, then runs the chain bench at tt and prints the VCO frequency and divider ratio
     make test       # installs the Python packages and runs the measurement and model tests
 
-`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout and writes the macro's LEF (`make lef`, which writes build/gds/ and build/lef/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`, the macro's first. It needs Icarus Verilog (iverilog, vvp), Yosys and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` for the band search. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, `make lef` writes the macro's abstract view to build/lef/, `make top-wiring` rewrites bench/top_wiring.sp from the extraction of the macro and its leaves, `make macro-crossings` runs the macro's tuning-ends deck on its full extraction at the five crossings, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes). For the band search, `make logic` runs its Icarus bench and reset test (seconds), `make flow` the stock OpenROAD flow (about 4 minutes on two cores), `make band-search` the closed-loop search at the three corners side by side (about 25 minutes), and `make tables MODEL_RUNS=... RUN=...` rewrites the bench's tables under bench/logic/tables/ from a model run's curves.
+`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout and writes the macro's LEF (`make lef`, which writes build/gds/ and build/lef/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` in two lanes side by side: the macro's, then the drawn blocks', beside the macro benches'. It needs Icarus Verilog (iverilog, vvp), Yosys and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` for the band search. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, `make lef` writes the macro's abstract view to build/lef/, `make top-wiring` rewrites bench/top_wiring.sp from the extraction of the macro and its leaves, `make macro-crossings` runs the macro's tuning-ends deck on its full extraction at the five crossings, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes). For the band search, `make logic` runs its Icarus bench and reset test (seconds), `make flow` the stock OpenROAD flow (about 4 minutes on two cores), `make band-search` the closed-loop search at the three corners side by side (about 14 minutes), and `make tables MODEL_RUNS=... RUN=...` rewrites the bench's tables under bench/logic/tables/ from a model run's curves.
 
-On this machine (8 cores) the CI run of b2712f2 took 35.5 minutes of wall time and 238.7 CPU-minutes of user time, over the 30 minutes and 180 CPU-minutes that CI is held to. The three closed-loop band searches took about 33 CPU-minutes each, and the model and macro benches ran slower beside them. `make test` and `make lef` come first, then the three configurations side by side with about one simulation a core.
+On this machine (8 cores) the CI run of b80b430 on a clean clone took 23.4 minutes of wall time and 138.4 CPU-minutes of user time (1.6 of system time), within the 30 minutes and 180 CPU-minutes that CI is held to. `make test` and `make lef` come first. Then two lanes run side by side: the macro's configuration on four jobs, its three closed-loop band searches first, followed by the drawn blocks' configuration, and beside them the macro benches' configuration on five jobs, whose model bench runs three simulations at once.
 
-| Step of the CI run of b2712f2 | Jobs | Wall time | Contents |
+| Step of the CI run of b80b430 | Jobs | Wall time | Contents |
 |---|---|---|---|
 | make test, make lef | 1 | under 1 min | tests, the layout of six leaves and the macro, the macro's LEF |
-| signoff run signoff/macro.toml | 3 | 2068 s | DRC, LVS, extraction and LEF of the macro, tuning ends and the closed-loop band search at 3 corners, the Icarus bench and reset test, the stock flow, one fault |
-| signoff run signoff/tank.toml | 2 | 110 s | DRC, LVS and extraction of the six leaves, their rows, one fault |
-| signoff run signoff/vco.toml | 5 | 2040 s | the macro benches and the model at 3 corners with 8 mismatch samples at tt, two faults |
-| all, side by side | 8 | 35.5 min | 238.7 CPU-minutes of user time |
+| signoff run signoff/macro.toml | 4 | 838 s | DRC, LVS, extraction and LEF of the macro, tuning ends and the closed-loop band search at 3 corners, the Icarus bench and reset test, the stock flow, one fault |
+| signoff run signoff/tank.toml, after the macro's | 4 | 58 s | DRC, LVS and extraction of the six leaves, their rows, one fault |
+| signoff run signoff/vco.toml | 5 | 1366 s | the macro benches and the model at 3 corners with 8 mismatch samples at tt, two faults |
+| all | 4 + 5 on 8 cores | 23.4 min | 138.4 CPU-minutes of user time |
 
 | Folder | Contents |
 |---|---|

@@ -327,15 +327,15 @@ vco_band_search (`rtl/vco_band_search.sv`, synthesisable SystemVerilog) picks th
 
 After start, each trial band is held for seven clk cycles (219 ns) before the count begins, because a band step that turns bank units off takes about 100 ns to settle within 1 MHz. A successive approximation over the three band bits finds the two neighbouring bands whose counts bracket the target. The choice between them is made at 9/16 of the step above the lower band's count, not at the midpoint, because at 0.85 V a band sits about a third of the way up its range at ss_cold and the nearer band can miss the channel. The fraction comes from the model's curves at the three corners (`python3 model/table.py`). fb is counted in its own clock domain by a 12-bit counter that saturates, and the count is read in the clk domain only once the gate has closed and the counter is still. A count that is saturated or more than a quarter away from the target, no answer from the fb domain within 32 clk cycles, or a target beyond the reach of band 0 or band 7 ends the search with error high and done low.
 
-The synthesizer sets target to f_channel x window / (M x 32 MHz), rounded. With M = 18 and window = 255, one count is 2.26 MHz of VCO frequency. A count of 1 MHz would need a window of 576 cycles, beyond the 8-bit port, and the margins below are with 2.26 MHz counts. A search takes three counts, and four when band 0 must be counted itself, at most 33.6 us at window = 255 (band_search_logic, CI run of b2712f2).
+The synthesizer sets target to f_channel x window / (M x 32 MHz), rounded. With M = 18 and window = 255, one count is 2.26 MHz of VCO frequency. A count of 1 MHz would need a window of 576 cycles, beyond the 8-bit port, and the margins below are with 2.26 MHz counts. A search takes three counts, and four when band 0 must be counted itself, at most 33.6 us at window = 255 (band_search_logic, CI run of b80b430).
 
 | Check | Run | Result |
 |---|---|---|
-| Every channel from 2402 to 2480 MHz in 2 MHz steps, reached by the chosen band within vtune 0.25 to 1.45 V | band_search_logic: Icarus around the model's tables of each corner, from the model bench of the CI run of 4247b71 | 40 of 40 at each corner. Least distance from 0.25 or 1.45 V: 0.291 V at tt, 0.252 V at ss_cold, 0.284 V at ff_hot (CI run of b2712f2) |
+| Every channel from 2402 to 2480 MHz in 2 MHz steps, reached by the chosen band within vtune 0.25 to 1.45 V | band_search_logic: Icarus around the model's tables of each corner, from the model bench of the CI run of 4247b71 | 40 of 40 at each corner. Least distance from 0.25 or 1.45 V: 0.291 V at tt, 0.252 V at ss_cold, 0.284 V at ff_hot (CI run of b80b430) |
 | fb absent from reset, fb stopping mid-search, targets 5% beyond each end of the range | band_search_logic | error high and done low in every case, 0 failures in all |
 | No unknown output after reset or during 15 searches | band_search_reset (Icarus) | 0 unknowns |
-| Search closed on the macro's full extraction, target at band 2's 0.85 V frequency in the model, window = 26 | band_search_closed, one ngspice run a corner with the logic under d_cosim | band 2 with code 3, done high and error low at tt, ss_cold and ff_hot, 3.80 us from start; counts 102 to 119 (CI run of b2712f2) |
-| Stock OpenROAD flow on sky130hd, 5% derate | band_search_flow | 0 DRC and 0 antenna violations after routing; worst setup slack 1.146 ns at the slow corner and 4.645 ns at the fast one, worst hold slack 0.470 ns and 0.128 ns; 1739 cells on a core of 35,483 um2 (CI run of b2712f2) |
+| Search closed on the macro's full extraction, target at band 2's 0.85 V frequency in the model, window = 26 | band_search_closed, one ngspice run a corner with the logic under d_cosim | band 2 with code 3, done high and error low at tt, ss_cold and ff_hot, 3.80 us from start; counts 102 to 119 (CI run of b80b430) |
+| Stock OpenROAD flow on sky130hd, 5% derate | band_search_flow | 0 DRC and 0 antenna violations after routing; worst setup slack 1.146 ns at the slow corner and 4.645 ns at the fast one, worst hold slack 0.470 ns and 0.128 ns; 1739 cells on a core of 35,483 um2 (CI run of b80b430) |
 
 In the closed-loop run the logic is compiled by Icarus and runs inside ngspice through d_cosim. The macro is kicked from its operating point, and fb comes from the buffer through the CML divide-by-2 and a divide-by-9 in the bench, so M = 18. The window of 26 cycles gives at least 102 counts at every band tried, with band 2's neighbours at least two counts away from the target at every corner. The deck stops two clk cycles after done or error and reads every pin there.
 
