@@ -136,7 +136,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - Extracted leaves everywhere take CI past 30 minutes on 8 cores
      - Configurations side by side, the tune bench shortened to its measured window, one shared probe list, a CPU table with measured times
-     - the CI log gives each configuration's time and the README its total (built). With the band search the CI run of b2712f2 took 35.5 minutes and 238.7 CPU-minutes on 8 cores, over both budgets. With KLU in the transient decks, xtrtol and bypass in the closed-loop deck and two CI lanes, CI runs on clean clones of b80b430 and 86c3788 took 23.4 and 26.1 minutes and 138.4 and 157.6 CPU-minutes
+     - the CI log gives each configuration's time and the README its total (built). With the band search the CI run of b2712f2 took 35.5 minutes and 238.7 CPU-minutes on 8 cores, over both budgets. With KLU in the transient decks, xtrtol and bypass in the closed-loop deck and two CI lanes, CI runs on clean clones of b80b430, 86c3788 and 1921ae4 took 23.4, 26.1 and 27.0 minutes and 138.4, 157.6 and 162.4 CPU-minutes
    * - DR24
      - moderate
      - Ideal wire loads in the macro subcircuit fail LVS once the macro is drawn, and a probe two levels into a drawn cell does not resolve

@@ -106,15 +106,15 @@ Four planted faults are caught by their own rows (CI run of b80b430): buffer_inp
 
 `bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout and writes the macro's LEF (`make lef`, which writes build/gds/ and build/lef/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` in two lanes side by side: the macro's, then the drawn blocks', beside the macro benches'. It needs Icarus Verilog (iverilog, vvp), Yosys and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` for the band search. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, `make lef` writes the macro's abstract view to build/lef/, `make top-wiring` rewrites bench/top_wiring.sp from the extraction of the macro and its leaves, `make macro-crossings` runs the macro's tuning-ends deck on its full extraction at the five crossings, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes). For the band search, `make logic` runs its Icarus bench and reset test (seconds), `make flow` the stock OpenROAD flow (about 4 minutes on two cores), `make band-search` the closed-loop search at the three corners side by side (about 14 minutes), and `make tables MODEL_RUNS=... RUN=...` rewrites the bench's tables under bench/logic/tables/ from a model run's curves.
 
-On this machine (8 cores) two CI runs on clean clones with the same CI script took 23.4 minutes of wall time and 138.4 CPU-minutes of user time (b80b430) and 26.1 minutes and 157.6 CPU-minutes (86c3788, whose changes to b80b430 are in documents and in the CI jobs on four cores or fewer), within the 30 minutes and 180 CPU-minutes that CI is held to. `make test` and `make lef` come first. Then two lanes run side by side: the macro's configuration on four jobs, its three closed-loop band searches first, followed by the drawn blocks' configuration, and beside them the macro benches' configuration on five jobs, whose model bench runs three simulations at once.
+On this machine (8 cores) three CI runs on clean clones with the same jobs took 23.4 minutes of wall time and 138.4 CPU-minutes of user time (b80b430), 26.1 minutes and 157.6 CPU-minutes (86c3788, whose changes to b80b430 are in documents and in the CI jobs on four cores or fewer), and 27.0 minutes and 162.4 CPU-minutes (1921ae4, the same jobs with the configurations listed in one loop), within the 30 minutes and 180 CPU-minutes that CI is held to. `make test` and `make lef` come first. Then two lanes run side by side: the macro's configuration on four jobs, its three closed-loop band searches first, followed by the drawn blocks' configuration, and beside them the macro benches' configuration on five jobs, whose model bench runs three simulations at once.
 
-| Step | Jobs | Wall time, b80b430 | Wall time, 86c3788 | Contents |
-|---|---|---|---|---|
-| make test, make lef | 1 | under 1 min | under 1 min | tests, the layout of six leaves and the macro, the macro's LEF |
-| signoff run signoff/macro.toml | 4 | 838 s | 1012 s | DRC, LVS, extraction and LEF of the macro, tuning ends and the closed-loop band search at 3 corners, the Icarus bench and reset test, the stock flow, one fault |
-| signoff run signoff/tank.toml, after the macro's | 4 | 58 s | 55 s | DRC, LVS and extraction of the six leaves, their rows, one fault |
-| signoff run signoff/vco.toml | 5 | 1366 s | 1526 s | the macro benches and the model at 3 corners with 8 mismatch samples at tt, two faults |
-| all | 4 + 5 on 8 cores | 23.4 min | 26.1 min | 138.4 and 157.6 CPU-minutes of user time |
+| Step | Jobs | Wall time, b80b430 | Wall time, 86c3788 | Wall time, 1921ae4 | Contents |
+|---|---|---|---|---|---|
+| make test, make lef | 1 | under 1 min | under 1 min | under 1 min | tests, the layout of six leaves and the macro, the macro's LEF |
+| signoff run signoff/macro.toml | 4 | 838 s | 1012 s | 1033 s | DRC, LVS, extraction and LEF of the macro, tuning ends and the closed-loop band search at 3 corners, the Icarus bench and reset test, the stock flow, one fault |
+| signoff run signoff/tank.toml, after the macro's | 4 | 58 s | 55 s | 54 s | DRC, LVS and extraction of the six leaves, their rows, one fault |
+| signoff run signoff/vco.toml | 5 | 1366 s | 1526 s | 1579 s | the macro benches and the model at 3 corners with 8 mismatch samples at tt, two faults |
+| all | 4 + 5 on 8 cores | 23.4 min | 26.1 min | 27.0 min | 138.4, 157.6 and 162.4 CPU-minutes of user time |
 
 | Folder | Contents |
 |---|---|

@@ -379,7 +379,7 @@ Three changes followed. The deck runs at a 12 ps step, which keeps the tank with
 
 The next CI run (b2712f2) still took 35.5 minutes and 238.7 CPU-minutes, and the project's CI run of 04412be stopped the closed-loop search at two corners at its 40-minute time-out.
 
-Three further changes brought CI within its budget. In the closed-loop deck, `set xtrtol=7` keeps ngspice's usual trtol with the logic present, since the 12 ps cap sets the step; together with KLU and bypass, a 400 ns run at tt took 72.0 s of CPU against 93.9 s, five runs side by side, and the tank's frequency moved by 0.024% (2365.00 against 2365.58 MHz at 300 to 400 ns). The whole search at ss_cold then took 783 s of user time (signoff sim, beside a signoff run of vco.toml on five jobs). Every transient deck of the macro benches and the model now uses KLU; the CI run of b80b430 gave every figure of the datasheet's table of rows as the CI run of 4247b71 did, but for the start-up envelope, 1.270% at band 4 against 1.33% at band 7 (ss_cold, a noise-seeded start). The .noise runs keep the default solver, which ngspice 45 needs. CI runs two lanes: the macro's configuration on four jobs with the closed-loop runs first, then the drawn blocks', beside the macro benches' configuration on five. The claim above that a loaded machine doubles a run's CPU time did not hold in a short test: twelve copies of the 400 ns run on the 8 cores took 72.4 to 75.5 s of user time each, against 73.6 s alone. CI runs on clean clones of b80b430 and 86c3788, with the same jobs on 8 cores, took 23.4 and 26.1 minutes and 138.4 and 157.6 CPU-minutes. Six jobs for the macro benches' configuration in place of five (94f1d90) took 23.8 minutes and 170.5 CPU-minutes: the closed-loop runs, sharing the cores with ten simulations, took about 20 minutes each, and the whole run's user time was higher, so the CI script keeps five.
+Three further changes brought CI within its budget. In the closed-loop deck, `set xtrtol=7` keeps ngspice's usual trtol with the logic present, since the 12 ps cap sets the step; together with KLU and bypass, a 400 ns run at tt took 72.0 s of CPU against 93.9 s, five runs side by side, and the tank's frequency moved by 0.024% (2365.00 against 2365.58 MHz at 300 to 400 ns). The whole search at ss_cold then took 783 s of user time (signoff sim, beside a signoff run of vco.toml on five jobs). Every transient deck of the macro benches and the model now uses KLU; the CI run of b80b430 gave every figure of the datasheet's table of rows as the CI run of 4247b71 did, but for the start-up envelope, 1.270% at band 4 against 1.33% at band 7 (ss_cold, a noise-seeded start). The .noise runs keep the default solver, which ngspice 45 needs. CI runs two lanes: the macro's configuration on four jobs with the closed-loop runs first, then the drawn blocks', beside the macro benches' configuration on five. The claim above that a loaded machine doubles a run's CPU time did not hold in a short test: twelve copies of the 400 ns run on the 8 cores took 72.4 to 75.5 s of user time each, against 73.6 s alone. CI runs on clean clones of b80b430, 86c3788 and 1921ae4, with the same jobs on 8 cores, took 23.4, 26.1 and 27.0 minutes and 138.4, 157.6 and 162.4 CPU-minutes. Six jobs for the macro benches' configuration in place of five (94f1d90) took 23.8 minutes and 170.5 CPU-minutes: the closed-loop runs, sharing the cores with ten simulations, took about 20 minutes each, and the whole run's user time was higher, so the CI script keeps five.
 
 ### Core stopped at ss_cold with vbn at 0.5 of vdd
 
