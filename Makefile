@@ -29,8 +29,8 @@ codes: deps
 	$(PYTHON) bench/char/char.py codecheck --corner ss_cold,ff_hot,ff_cold_1v89,ff_hot_1v71 --jobs 4
 
 # the benches of signoff/vco.toml but idd (a tt row) once at each crossing of bench/crossings.toml,
-# outside CI, the five crossings side by side and each one's benches in turn
-CROSSINGS = ss_hot_1v71 ff_hot_1v71 ff_cold_1v89 ss_cold_rc_low ff_hot_rc_high
+# outside CI, the six crossings side by side and each one's benches in turn
+CROSSINGS = ss_hot_1v71 ff_hot_1v71 ff_cold_1v89 ff_cold_1v71 ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES = chain startup tune kvco stress pushing
 
 crossings: deps layout
@@ -45,7 +45,7 @@ crossing-%:
 	  grep -E "^(row|$$bench )" $$log || true; \
 	done; exit $$status
 
-# tuning_ends of signoff/macro.toml at the same five crossings, outside CI, as one table with the
+# tuning_ends of signoff/macro.toml at the same six crossings, outside CI, as one table with the
 # runs in build/macro_crossings/. MACRO_FLAGS=--schematic runs the schematic while the macro has
 # no layout.
 MACRO_CROSSINGS_RUNS ?= build/macro_crossings

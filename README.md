@@ -104,7 +104,7 @@ Four planted faults are caught by their own rows (CI run of b80b430): buffer_inp
     make chain      # main job: installs the Python packages, draws the layout, then runs the chain bench at tt and prints the VCO frequency and divider ratio
     make test       # installs the Python packages and runs the measurement and model tests
 
-`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout and writes the macro's LEF (`make lef`, which writes build/gds/ and build/lef/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` in two lanes side by side: the macro's, then the drawn blocks', beside the macro benches'. It needs Icarus Verilog (iverilog, vvp), Yosys and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` for the band search. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the five crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, `make lef` writes the macro's abstract view to build/lef/, `make top-wiring` rewrites bench/top_wiring.sp from the extraction of the macro and its leaves, `make macro-crossings` runs the macro's tuning-ends deck on its full extraction at the five crossings, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes). For the band search, `make logic` runs its Icarus bench and reset test (seconds), `make flow` the stock OpenROAD flow (about 4 minutes on two cores), `make band-search` the closed-loop search at the three corners side by side (about 14 minutes), and `make tables MODEL_RUNS=... RUN=...` rewrites the bench's tables under bench/logic/tables/ from a model run's curves.
+`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout and writes the macro's LEF (`make lef`, which writes build/gds/ and build/lef/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` in two lanes side by side: the macro's, then the drawn blocks', beside the macro benches'. It needs Icarus Verilog (iverilog, vvp), Yosys and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` for the band search. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the six crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, `make lef` writes the macro's abstract view to build/lef/, `make top-wiring` rewrites bench/top_wiring.sp from the extraction of the macro and its leaves, `make macro-crossings` runs the macro's tuning-ends deck on its full extraction at the five crossings, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes). For the band search, `make logic` runs its Icarus bench and reset test (seconds), `make flow` the stock OpenROAD flow (about 4 minutes on two cores), `make band-search` the closed-loop search at the three corners side by side (about 14 minutes), and `make tables MODEL_RUNS=... RUN=...` rewrites the bench's tables under bench/logic/tables/ from a model run's curves.
 
 On this machine (8 cores) three CI runs on clean clones with the same jobs took 23.4 minutes of wall time and 138.4 CPU-minutes of user time (b80b430), 26.1 minutes and 157.6 CPU-minutes (86c3788, whose changes to b80b430 are in documents and in the CI jobs on four cores or fewer), and 27.0 minutes and 162.4 CPU-minutes (1921ae4, the same jobs with the configurations listed in one loop), within the 30 minutes and 180 CPU-minutes that CI is held to. `make test` and `make lef` come first. Then two lanes run side by side: the macro's configuration on four jobs, its three closed-loop band searches first, followed by the drawn blocks' configuration, and beside them the macro benches' configuration on five jobs, whose model bench runs three simulations at once.
 

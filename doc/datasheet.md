@@ -141,6 +141,7 @@ The pushing bench runs band 3 at vtune 0.85 V with vdd 50 mV below and above the
 | tt | -96.7 MHz/V |
 | ss_cold | -79.9 MHz/V |
 | ff_hot | -97.9 MHz/V |
+| ff_cold_1v71 (ff, 1.71 V, -40 C, resistors and MIMs low, make crossings on cc193eb) | -120.6 MHz/V, fails the specification's 120 MHz/V |
 
 Part of it comes through the varactor, because vvar is a fixed fraction (0.687) of vdd, and the rest is the core's own, through its junction and gate capacitance and the amplitude.
 
@@ -296,17 +297,18 @@ The bank misses its on over off ratio because the switch wiring raises the off c
 
 ## Crossing runs
 
-`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches once at five crossings of the specification's ranges, with every drawn leaf extracted and the macro's top-level parasitics as fixed loads, as above. The figures come from the run of 808d30f recorded in the design notes (Crossing runs), with the same benches as the CI run.
+`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches once at six crossings of the specification's ranges, with every drawn leaf extracted and the macro's top-level parasitics as fixed loads, as above. The figures come from the run of 808d30f recorded in the design notes (Crossing runs), with the same benches as the CI run, and for ff_cold_1v71 from a run of the same benches on cc193eb.
 
 | Crossing | Process, vdd, temperature, resistors and MIMs | Lowest f | Highest f | Least overlap | Worst t90 | Pushing | Peak device voltage |
 |---|---|---|---|---|---|---|---|
 | ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.1002 GHz | 2.5739 GHz | 27.3 MHz | 57.0 ns | 97.4 MHz/V | 1.749 V |
 | ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.3091 GHz | 2.7629 GHz | 37.7 MHz | 26.0 ns | 116.5 MHz/V | 1.763 V |
 | ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0884 GHz | 2.5579 GHz | 17.4 MHz | 26.8 ns | 86.1 MHz/V | 2.029 V, missed |
+| ff_cold_1v71 | ff, 1.71 V, -40 C, low | 2.3079 GHz | 2.7748 GHz | 43.5 MHz | 30.6 ns | 120.6 MHz/V, fails | 1.786 V |
 | ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.3158 GHz | 2.7789 GHz | 47.0 MHz | 48.8 ns | 100.6 MHz/V | 1.759 V |
 | ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0908 GHz | 2.5603 GHz | 20.0 MHz | 31.0 ns | 82.6 MHz/V | 1.991 V, missed |
 
-The specification's rows hold at all five, with at least 37.9 MHz above 2.52 GHz and 44.2 MHz below 2.36 GHz. The macro's own tuning-ends deck on its full extraction gives the same ends within 0.2 MHz (Layout, above). The peak device voltage misses are the varactor with vtune at 0 V, as at ff_hot. Within the vtune range the worst peak is 1.941 V at ff_cold_1v89, in the core. The Kvco ratio misses at four of the five crossings (9.47, 34.01, 8.75 and 8.71, met at ff_hot_rc_high with 4.15).
+At ff_cold_1v71 the supply pushing is 120.6 MHz/V, so the macro fails the specification's 120 MHz/V there. The specification's other rows hold at all six, and at the first five with at least 37.9 MHz above 2.52 GHz and 44.2 MHz below 2.36 GHz. The macro's own tuning-ends deck on its full extraction gives the same ends within 0.2 MHz (Layout, above). The peak device voltage misses are the varactor with vtune at 0 V, as at ff_hot. Within the vtune range the worst peak is 1.941 V at ff_cold_1v89, in the core. The Kvco ratio misses at four of the five crossings (9.47, 34.01, 8.75 and 8.71, met at ff_hot_rc_high with 4.15).
 
 ## Band search
 

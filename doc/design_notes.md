@@ -114,13 +114,14 @@ The startup bench seeds the oscillation with a trrandom current across the tank 
 
 ## Crossing runs
 
-`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches of signoff/vco.toml once at five crossings that the specification's ranges allow, through bench/crossings.toml, with every drawn leaf extracted and the macro's extracted top-level parasitics as fixed loads, as in the macro benches. The five crossings run side by side, each one's benches in turn. The run of 808d30f below took 14.1 minutes of wall time and 68 CPU-minutes on this machine, with the same benches as the CI run (tune and kvco at an 8 ps step, startup 200 ns with a 100 ps seed hold). Every row of the specification holds at all five, and so do the project's rows but the two open ones.
+`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches of signoff/vco.toml once at six crossings that the specification's ranges allow, through bench/crossings.toml, with every drawn leaf extracted and the macro's extracted top-level parasitics as fixed loads, as in the macro benches. The crossings run side by side, each one's benches in turn. The run of 808d30f below took 14.1 minutes of wall time and 68 CPU-minutes on this machine, with the same benches as the CI run (tune and kvco at an 8 ps step, startup 200 ns with a 100 ps seed hold). ff_cold_1v71 was added later and run alone on cc193eb, whose circuit is the same. Every row of the specification holds at the first five, and so do the project's rows but the two open ones. At ff_cold_1v71 the supply pushing fails the specification's 120 MHz/V (Supply pushing over 120 MHz/V at fast, cold, low supply, below).
 
 | Crossing | Process, vdd, temp, res and cap | Lowest f | Highest f | Least overlap | Least swing | Worst t90 | Pushing | Kvco least, spread | Peak device voltage (tune, startup, stress) |
 |---|---|---|---|---|---|---|---|---|---|
 | ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.1002 GHz | 2.5739 GHz | 27.3 MHz | 1431 mVpp | 57.0 ns | 97.4 MHz/V | 12.7 MHz/V, 9.47 (missed) | 1.735, 1.732, 1.749 V |
 | ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.3091 GHz | 2.7629 GHz | 37.7 MHz | 1492 mVpp | 26.0 ns | 116.5 MHz/V | 3.9 MHz/V, 34.01 (missed) | 1.734, 1.732, 1.763 V |
 | ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0884 GHz | 2.5579 GHz | 17.4 MHz | 1986 mVpp | 26.8 ns | 86.1 MHz/V | 12.2 MHz/V, 8.75 (missed) | 1.941, 1.941, 2.029 V (missed) |
+| ff_cold_1v71 | ff, 1.71 V, -40 C, low | 2.3079 GHz | 2.7748 GHz | 43.5 MHz | 1669 mVpp | 30.6 ns | 120.6 MHz/V (fails) | 18.3 MHz/V, 7.51 | 1.749, 1.749, 1.786 V |
 | ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.3158 GHz | 2.7789 GHz | 47.0 MHz | 1434 mVpp | 48.8 ns | 100.6 MHz/V | 16.5 MHz/V, 8.71 (missed) | 1.728, 1.728, 1.759 V |
 | ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0908 GHz | 2.5603 GHz | 20.0 MHz | 2088 mVpp | 31.0 ns | 82.6 MHz/V | 24.8 MHz/V, 4.15 | 1.918, 1.917, 1.991 V (missed) |
 
@@ -330,6 +331,10 @@ Each attempt below was run on a variant netlist in build/ that was not kept. The
 | Source and drain on vss, well on vtune, vvar 0.50 vdd | 3.30 at ss_cold, 5.07 at ff_hot_1v71 | 1.891 V, well to source at vtune = vdd | meets both rows at every corner and crossing, but departs from the specification's varactor |
 
 The last one removes the inversion edge altogether, since the channel can't invert when the source and drain sit below the gate. It met every row at tt, ss_cold and ff_hot on the schematic (tune, startup, pushing, kvco and stress at each corner, 8 mismatch samples of tune at tt), with pushing of 102.6 MHz/V at worst and the varactor Q at the top of vtune falling from about 21 to 13 at tt. The specification, however, describes the varactors with source, drain and bulk all on vtune, so we kept that connection and left both rows open. The grounded connection is the fix we would propose to the owner of the specification.
+
+### Supply pushing over 120 MHz/V at fast, cold, low supply (open)
+
+The crossing runs took fast and cold only at 1.89 V, and fast at 1.71 V only at 85 C, so no run went to fast, cold and low supply, where the pushing is greatest. At ff_cold_1v71 (ff, 1.71 V, -40 C, resistors and MIMs low) the pushing bench reads 120.6 MHz/V in band 3 at vtune 0.85 V (make crossings on cc193eb), against the specification's 120 MHz/V. vvar is a fixed fraction of vdd while vtune is referred to ground, so each volt of supply moves the varactor bias 0.687 V against vtune, and the core's own share adds to it with the same sign. The crossing is now in bench/crossings.toml and the miss stands in the pending list.
 
 ### Top of the range under 2.52 GHz after extraction
 
