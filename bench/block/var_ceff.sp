@@ -4,9 +4,9 @@ var_ceff: swing-averaged capacitance of vco_varactor a side at vtune 0.2 and 1.5
 Vtp tankp 0 sin(0.85 0.8 2.44g 0 0 0)
 Vtn tankn 0 sin(0.85 0.8 2.44g 0 0 180)
 
-* vvar from an ideal 0.687 vdd through the reference's Thevenin resistance and filter
-Vref vref 0 {0.687 * vdd}
-Rref vref vvar 2.1k
+* vvar from the reference's design line through its Thevenin resistance and filter
+Vref vref 0 {1.218 + 0.475 * (vdd - 1.8)}
+Rref vref vvar 1.5k
 Cref vvar 0 1p
 
 Vtune vtr 0 0.2

@@ -439,7 +439,7 @@ def main():
             failed |= any(np.any(np.diff([p["cap"] for p in r]) >= 0) for r in results.values())
         if "vref" in args.what:
             rows = vref(["tt", "ss_cold", "ff_hot", "ff_hot_1v71"], args.netlist, args.out)
-            failed |= any(row[3] > 0.7 or row[6] > 30 for row in rows)
+            failed |= any(row[3] > 0.55 or row[6] > 30 for row in rows)
         if "edges" in args.what:
             plan_runs(args.netlist, args.out, [("tt", b, v) for b, v in EDGE_POINTS])
         if "plan" in args.what:
