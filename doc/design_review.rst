@@ -95,8 +95,8 @@ The faults that the design review found in the plan, with the case that shows ea
    * - DR15
      - serious
      - At ff, 85 C, 1.71 V vvar of 1.11 V lets the gate reach inversion and Kvco falls to zero at the top
-     - vvar at 0.687 of vdd, chosen at the crossings
-     - the kvco bench (built): Kvco stays positive at every corner and crossing, but the spread is 9.49 at ss_cold and 35.2 at ff_hot_1v71 (make crossings) against 8, so the case partly holds and stands in the pending list; the crossing runs (make crossings, built)
+     - vvar chosen at the crossings
+     - the kvco bench (built): Kvco stays positive at every corner and crossing, but the spread is 9.13 at ss_cold (CI run of 5d54368) and 25.46 at ff_hot_1v71 (make crossings on 5d54368) against 8, so the case partly holds and stands in the pending list; the crossing runs (make crossings, built)
    * - DR16
      - moderate
      - C_v at three times the varactor keeps 0.68 of the span, so overlap falls to about 17 MHz
@@ -106,12 +106,12 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - Both R_v load the vvar divider, so the gates settle in 28 to 35 ns
      - Settling budgeted with the R_v load
-     - char.py vref, gate tau 26.2 ns at ss_cold (built); startup prints the frequency 100 ns after en (built)
+     - char.py vref, gate tau 22.9 ns at ss_cold on 5d54368 (built); startup prints the frequency 100 ns after en (built)
    * - DR18
      - moderate
      - With vtune at 0 V the gate-to-well voltage reaches 1.97 V at ff, -40 C, 1.89 V
      - Stress checked with vtune at 0 V and at vdd
-     - the stress bench (built): 1.966 V at ff_hot (CI run of 4247b71) and 2.029 V at ff_cold_1v89 (make crossings on 808d30f), so the case holds and stands in the pending list with the attempts in the design notes
+     - the stress bench (built): 1.937 V at ff_hot (CI run of 5d54368) and 1.992 V at ff_cold_1v89 (make crossings on 5d54368), so the case holds at that crossing and stands in the pending list
    * - DR19
      - moderate
      - A two-nfet stack for vvar moves against the C-V at the corners
@@ -121,22 +121,22 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - The bank's switch-terminal wiring, about 36 fF differential in band 0, was not yet in the macro benches, and would pull the top of the range to about 2.52 GHz at ss_cold
      - Re-centre once every leaf runs from its extraction, keeping 20 MHz at both ends at every corner and crossing
-     - coverage_high and coverage_low with every leaf extracted and the macro's extracted top-level loads (built), 2.5828 GHz at ss_cold and 2.3018 GHz at ff_hot in the CI run of 4247b71; make crossings on 808d30f (built), 37.9 MHz above 2.52 GHz at ff_cold_1v89 and 44.2 MHz below 2.36 GHz at ss_cold_rc_low, with every binding row met; the drawn macro's tuning-ends deck on its full extraction (built), at least 38.1 MHz above 2.52 GHz and 44.0 MHz below 2.36 GHz at the five crossings (make macro-crossings on 808d30f) after the centring MIMs gave up the excess of the extracted top-level parasitics, 18.65 to 18.30 um
+     - coverage_high and coverage_low with every leaf extracted and the macro's extracted top-level loads (built), 2.5827 GHz at ss_cold and 2.3025 GHz at ff_hot in the CI run of 5d54368; make crossings on 5d54368 (built), 40.1 MHz above 2.52 GHz at ff_cold_1v89 and 44.5 MHz below 2.36 GHz at ss_cold_rc_low, with every binding row met; the drawn macro's tuning-ends deck on its full extraction (built), at least 40.3 MHz above 2.52 GHz and 44.3 MHz below 2.36 GHz at the six crossings (make macro-crossings on 5d54368) after the centring MIMs gave up the excess of the extracted top-level parasitics, 18.65 to 18.30 um
    * - DR21
      - serious
      - At ss_cold channel 2420 falls to band 1 at vtune near 0.22 V, and between bands 4 and 7 the midpoint lies about 1 MHz under the upper band's reach
      - Final decision at about 0.6 of the step above the lower band's count, from the model's curves
-     - band_search_logic in signoff/macro.toml (built): the decision at 9/16 of the step, every channel from 2402 to 2480 MHz reached within vtune 0.25 to 1.45 V at the three corners' model tables, at least 0.252 V inside those limits (CI run of b80b430), with 2.26 MHz counts (M = 18, window = 255)
+     - band_search_logic in signoff/macro.toml (built): the decision at 9/16 of the step, every channel from 2402 to 2480 MHz reached within vtune 0.25 to 1.45 V at the three corners' model tables, at least 0.273 V inside those limits (CI run of 5d54368), with 2.26 MHz counts (M = 18, window = 255)
    * - DR22
      - serious
      - A 3 us search run can't both fit and resolve a band
      - The count window is a static input port, and the run takes about 4 us with at least 100 counts
-     - band_search_closed in signoff/macro.toml (built): the routed RTL under d_cosim with window = 26 from its input port, band 2 and code 3 at tt, ss_cold and ff_hot in 3.80 us from start with at least 102 counts a window (CI run of b80b430); a corner takes about 13 CPU-minutes (ss_cold alone, 783 s of user time), not the plan's 650 s
+     - band_search_closed in signoff/macro.toml (built): the routed RTL under d_cosim with window = 26 from its input port, band 2 and code 3 at tt, ss_cold and ff_hot in 3.80 us from start with at least 102 counts a window (CI run of 5d54368); a corner takes about 13 CPU-minutes (ss_cold alone, 783 s of user time), not the plan's 650 s
    * - DR23
      - serious
      - Extracted leaves everywhere take CI past 30 minutes on 8 cores
      - Configurations side by side, the tune bench shortened to its measured window, one shared probe list, a CPU table with measured times
-     - the CI log gives each configuration's time and the README its total (built). With the band search the CI run of b2712f2 took 35.5 minutes and 238.7 CPU-minutes on 8 cores, over both budgets. With KLU in the transient decks, xtrtol and bypass in the closed-loop deck and two CI lanes, CI runs on clean clones of b80b430, 86c3788 and 1921ae4 took 23.4, 26.1 and 27.0 minutes and 138.4, 157.6 and 162.4 CPU-minutes
+     - the CI log gives each configuration's time and the README its total (built). With the band search the CI run of b2712f2 took 35.5 minutes and 238.7 CPU-minutes on 8 cores, over both budgets. With KLU in the transient decks, xtrtol and bypass in the closed-loop deck and two CI lanes, CI runs on clean clones of b80b430, 86c3788, 1921ae4 and 5d54368 took 23.4, 26.1, 27.0 and 22.4 minutes and 138.4, 157.6, 162.4 and 129.1 CPU-minutes
    * - DR24
      - moderate
      - Ideal wire loads in the macro subcircuit fail LVS once the macro is drawn, and a probe two levels into a drawn cell does not resolve
@@ -146,7 +146,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - moderate
      - The bank and buffer faults patched only schematics, which would fail the match once those blocks run from extraction
      - A fault in a drawn block patches its drawing and its schematic together and is rebuilt by its build command
-     - signoff's faults check (built): bank_unit_weight caught by band_overlap and buffer_input_phase by function_tt, each with its layout redrawn (CI run of b80b430); under bank_unit_weight band_overlap read -8.3 to -22.2 MHz over the three corners in that run
+     - signoff's faults check (built): bank_unit_weight caught by band_overlap and buffer_input_phase by function_tt, each with its layout redrawn (CI run of 5d54368); under bank_unit_weight band_overlap read -9.2 to -22.2 MHz over the three corners in that run
    * - DR26
      - moderate
      - A missing or stopped divider output, a stale count or a target out of range runs the search to band 0 or 7 with no flag, and a 12-bit count wraps in band 0 at ff_hot
@@ -157,6 +157,11 @@ The faults that the design review found in the plan, with the case that shows ea
      - The plan counted 31 DAC units where the DAC has 43
      - 43 units, the switched segments together at the grounded end
      - LVS of vco_bias_dac in signoff/tank.toml and its dac_codes row (built), vbn over vdd within 0.4% of 18/35 at code 3 and 0.5% of 20/37 at code 4 at the three corners, and 29.3 mV at least between adjacent codes
+   * - C1
+     - moderate
+     - Pushing 120.6 MHz/V at ff, 1.71 V, -40 C, vvar a fixed fraction of vdd
+     - vvar string on a diode, 0.47 V per volt of vdd
+     - pushing_fast_cold_low_supply in signoff/vco.toml (built), 95.9 MHz/V
 
 Review runs of the first circuit
 --------------------------------
@@ -191,4 +196,4 @@ A review run of the first circuit (chain deck, bands 0, 3 and 7 at vtune 0.2, 0.
      - serious
      - Pushing of -206 MHz/V at tt, band 3, against 120 MHz/V, through the DC-coupled varactor
      - Varactor AC-coupled from its own divider
-     - pushing at every corner (built), 97.7 MHz/V at worst; make crossings for the 1.71 V corners
+     - pushing at every corner (built), 79.6 MHz/V at worst (CI run of 5d54368); make crossings for the 1.71 V corners

@@ -46,56 +46,58 @@ The codes are fixed at design, with no per-part trim. Each is the lowest code th
 
 | Check (signoff/macro.toml) | Result |
 |---|---|
-| Every channel 2402 to 2480 MHz in 2 MHz steps at the three corners' model tables, reached within vtune 0.25 to 1.45 V (band_search_logic, Icarus) | 0 failures in 120 channels and the error cases; least distance from the vtune limits 0.291 V at tt, 0.252 V at ss_cold, 0.284 V at ff_hot |
+| Every channel 2402 to 2480 MHz in 2 MHz steps at the three corners' model tables, reached within vtune 0.25 to 1.45 V (band_search_logic, Icarus) | 0 failures in 120 channels and the error cases; least distance from the vtune limits 0.286 V at tt, 0.273 V at ss_cold, 0.285 V at ff_hot |
 | No unknown output after reset or through 15 searches (band_search_reset, Icarus) | 0 unknowns |
 | Closed on the macro's full extraction in ngspice, logic under d_cosim, target at band 2, window = 26 (band_search_closed) | band 2 with code 3 and done high at tt, ss_cold and ff_hot, 3.80 us from start, at least 102 counts a window |
 | Stock OpenROAD flow on sky130hd, slow and fast Liberty with a 5% derate (band_search_flow) | 0 DRC and 0 antenna violations; worst setup slack 1.146 ns slow and 4.645 ns fast, worst hold 0.470 ns slow and 0.128 ns fast |
 
-The figures are from the CI run of b80b430 (signoff/macro.toml, SIGNOFF PASS). At window = 255 a search takes at most 33.6 us, and one count is 2.26 MHz of VCO frequency with M = 18.
+The figures are from the CI run of 5d54368 (signoff/macro.toml, SIGNOFF PASS). At window = 255 a search takes at most 33.6 us, and one count is 2.26 MHz of VCO frequency with M = 18.
 
 ## Results
 
-The figures below are from one CI run of `signoff run signoff/vco.toml` on commit 4247b71 (benches under `bench/`, measured by `measure/`, the model under `model/`). Every drawn leaf (core, varactor pair, bank, vvar reference, bias DAC and buffer) is simulated from its C-only extraction. Only the inductor, a lumped model that is not drawn, is a schematic, so signoff ends with "Schematic of vco_inductor" and reports these rows "on the schematic". The worst of the three corners is given with the corner where it falls.
+The figures below are from one CI run of `signoff run signoff/vco.toml` on commit 5d54368 (benches under `bench/`, measured by `measure/`, the model under `model/`). Every drawn leaf (core, varactor pair, bank, vvar reference, bias DAC and buffer) is simulated from its C-only extraction. Only the inductor, a lumped model that is not drawn, is a schematic, so signoff ends with "Schematic of vco_inductor" and reports these rows "on the schematic". The worst of the three corners is given with the corner where it falls.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Lowest frequency, every band, vtune 0.2 to 1.5 V (tune) | at most 2.36 GHz | 2.1967 GHz | 2.1003 GHz | 2.3018 GHz |
-| Highest frequency (tune) | at least 2.52 GHz | 2.6624 GHz | 2.5828 GHz | 2.7496 GHz |
-| Least band overlap (tune) | at least 10 MHz | 32.9 MHz | 28.9 MHz | 36.0 MHz |
+| Lowest frequency, every band, vtune 0.2 to 1.5 V (tune) | at most 2.36 GHz | 2.1970 GHz | 2.1003 GHz | 2.3025 GHz |
+| Highest frequency (tune) | at least 2.52 GHz | 2.6629 GHz | 2.5827 GHz | 2.7497 GHz |
+| Least band overlap (tune) | at least 10 MHz | 33.0 MHz | 28.8 MHz | 35.4 MHz |
 | Least buffer output into the divider (tune) | at least 400 mVpp | 1755 mVpp | 1695 mVpp | 1763 mVpp |
-| Start-up t90, worst band (startup) | at most 150 ns | 34.7 ns | 77.5 ns | 20.3 ns |
-| Envelope deviation after start-up, worst band (startup) | at most 5% | 0.96% | 1.33% | 0.99% |
+| Start-up t90, worst band (startup) | at most 150 ns | 34.7 ns | 77.5 ns | 20.2 ns |
+| Envelope deviation after start-up, worst band (startup) | at most 5% | 0.93% | 1.29% | 1.03% |
 | Supply current, band 7 (idd) | at most 9 mA at tt | 3.71 mA | | |
-| Supply current, band 0 (idd, stretch) | at most 4 mA at tt | 3.32 mA | | |
-| Pushing, band 3, vtune 0.85 V (pushing) | at most 120 MHz/V | 96.7 MHz/V | 79.9 MHz/V | 97.9 MHz/V |
+| Supply current, band 0 (idd, stretch) | at most 4 mA at tt | 3.33 mA | | |
+| Pushing, band 3, vtune 0.85 V (pushing) | at most 120 MHz/V | 76.7 MHz/V | 57.6 MHz/V | 79.6 MHz/V |
+| Pushing at ff, 1.71 V, -40 C, resistors and MIMs low (pushing_fast_cold_low_supply) | at most 120 MHz/V | | | 95.9 MHz/V |
 | VCO over divider frequency (chain) | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 |
-| Least rise of f over a half vtune range (tune) | at least 10 MHz | 31.1 MHz | 21.7 MHz | 38.1 MHz |
-| Least local Kvco, bands 0 and 7, seven vtune points (kvco) | above 0 | 21.6 MHz/V | 13.7 MHz/V | 30.4 MHz/V |
-| Greatest over least local Kvco (kvco) | at most 8 | 5.63 | 9.09, missed | 3.83 |
+| Least rise of f over a half vtune range (tune) | at least 10 MHz | 32.3 MHz | 21.7 MHz | 35.8 MHz |
+| Least local Kvco, bands 0 and 7, seven vtune points (kvco) | above 0 | 23.4 MHz/V | 13.7 MHz/V | 24.5 MHz/V |
+| Greatest over least local Kvco (kvco) | at most 8 | 5.20 | 9.13, missed | 4.79 |
 | Peak device voltage, kicked (tune) | at most 1.95 V | 1.822 V | 1.730 V | 1.915 V |
 | Peak device voltage during start-up (startup) | at most 1.95 V | 1.821 V | 1.730 V | 1.914 V |
-| Peak device voltage, band 0, vtune at 0 V and at vdd (stress) | at most 1.95 V | 1.883 V | 1.789 V | 1.966 V, missed |
-| Phase noise at 1 MHz from 2.44 GHz, model estimate (model) | at most -108 dBc/Hz | -119.4 dBc/Hz | -119.7 dBc/Hz | -119.2 dBc/Hz |
-| Phase noise, model estimate (model, stretch) | at most -114 dBc/Hz | -119.4 dBc/Hz | -119.7 dBc/Hz | -119.2 dBc/Hz |
-| Model against transistors, frequency, 24 points (model) | at most 1% | 0.154% | 0.212% | 0.143% |
+| Peak device voltage, band 0, vtune at 0 V and at vdd (stress) | at most 1.95 V | 1.864 V | 1.791 V | 1.937 V |
+| Phase noise at 1 MHz from 2.44 GHz, model estimate (model) | at most -108 dBc/Hz | -119.4 dBc/Hz | -119.8 dBc/Hz | -119.2 dBc/Hz |
+| Phase noise, model estimate (model, stretch) | at most -114 dBc/Hz | -119.4 dBc/Hz | -119.8 dBc/Hz | -119.2 dBc/Hz |
+| Model against transistors, frequency, 24 points (model) | at most 1% | 0.150% | 0.199% | 0.147% |
 
-The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 32.81 MHz and the least output swing 1680 mVpp. The three missed rows are the project's own. The review judged them out of reach with the specification's varactor and the extracted bank wiring, and they stand in `signoff/pending` with three recorded attempts each (doc/attempts/, and the design notes' open design failures). The phase noise is the model's estimate, labelled as one. The model (`model/`, the `model` bench) builds the tank from drive runs of each block at the corner, solves for frequency and amplitude by harmonic balance of the fundamental and third harmonic, and is held to 24 oscillator runs of the macro at each corner. Its phase noise weights quasi-static .noise runs at 16 phases of the cycle by the impulse sensitivity function from charge-injection runs, and adds the low-frequency noise on the varactor and core gates through the Kvco and K_bias it measures, and each core pair's flicker through a common shift of its gates. The terms at each corner, and the estimate across the band, are in the datasheet, Phase noise.
+The mismatch rows ran 8 fixed-seed samples at tt: the least band overlap was 32.92 MHz and the least output swing 1680 mVpp. The two missed rows, the Kvco spread here and the bank's on over off ratio below, are the project's own. The review judged them out of reach with the specification's varactor and the extracted bank wiring, and they stand in `signoff/pending` with three recorded attempts each (doc/attempts/, and the design notes' open design failures). The crossing runs (`make crossings`) miss two more project figures, listed there too: the Kvco spread at three crossings and the varactor peak with vtune at 0 V at ff_cold_1v89. The phase noise is the model's estimate, labelled as one. The model (`model/`, the `model` bench) builds the tank from drive runs of each block at the corner, solves for frequency and amplitude by harmonic balance of the fundamental and third harmonic, and is held to 24 oscillator runs of the macro at each corner. Its phase noise weights quasi-static .noise runs at 16 phases of the cycle by the impulse sensitivity function from charge-injection runs, and adds the low-frequency noise on the varactor and core gates through the Kvco and K_bias it measures, and each core pair's flicker through a common shift of its gates. The terms at each corner, and the estimate across the band, are in the datasheet, Phase noise.
 
 The drawn leaves alone, on their extraction (`signoff run signoff/tank.toml`, zero DRC errors in the KLayout deck and Magic, LVS match for all six):
 
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | vco_core | Differential conductance at the operating point, code 4 (core_gm) | at least 2.35 mS | 4.47 mS | 3.37 mS | 4.80 mS |
-| vco_varactor | Swing-averaged span a side, vtune 0.2 to 1.5 V (var_ceff) | at least 110 fF | 135.8 fF | 141.2 fF | 127.8 fF |
+| vco_varactor | Swing-averaged span a side, vtune 0.2 to 1.5 V (var_ceff) | at least 110 fF | 135.9 fF | 141.2 fF | 126.8 fF |
 | vco_bank | On Q, all units on (bank_ac) | at least 50 | 66.3 | 61.7 | 62.3 |
 | vco_bank | On over off capacitance (bank_ac) | at least 4 | 2.82, missed | 3.01, missed | 2.64, missed |
-| vco_vref | vvar over vdd, 0.687 within 1% (vref_ratio) | 0.6801 to 0.6939 | 0.6868 | 0.6867 | 0.6873 |
+| vco_vref | vvar against 1.218 V + 0.475 (vdd - 1.8 V) (vref_level) | within 1% | +0.03% | +0.25% | +0.62% |
+| vco_vref | d vvar / d vdd (vref_level) | at most 0.55 | 0.474 | 0.458 | 0.491 |
 | vco_bias_dac | vbn over vdd at code 3, 18/35 within 1% (dac_codes) | 0.50914 to 0.51943 | 0.5130 | 0.5123 | 0.5145 |
 | vco_bias_dac | vbn over vdd at code 4, 20/37 within 1% (dac_codes) | 0.53514 to 0.54595 | 0.5409 | 0.5397 | 0.5431 |
 | vco_bias_dac | Least rise of vbn between adjacent codes (dac_codes) | above 0 | 30.2 mV | 29.3 mV | 30.1 mV |
 | vco_buffer | Output into the divider, 1.6 V differential 2.44 GHz drive (buffer_out) | at least 400 mVpp | 1755 mVpp | 1883 mVpp | 1649 mVpp |
 
-Four planted faults are caught by their own rows (CI run of b80b430): buffer_input_phase (the tankn input MIM tied to tankp, in the schematic and the drawing) by function_tt, bank_unit_weight (the fourth bank unit on band1, in the schematic and the drawing, which opens a gap between bands 1 and 2) by band_overlap, band_search_slip (band 4 given code 4 in the logic's code table) by band_search_failures, and core_pfet_gate_side (the core pfet gate lines strapped to the tank bus on their own side, in the drawing only) by the LVS of signoff/tank.toml.
+Four planted faults are caught by their own rows (CI run of 5d54368): buffer_input_phase (the tankn input MIM tied to tankp, in the schematic and the drawing) by function_tt, bank_unit_weight (the fourth bank unit on band1, in the schematic and the drawing, which opens a gap between bands 1 and 2) by band_overlap, band_search_slip (band 4 given code 4 in the logic's code table) by band_search_failures, and core_pfet_gate_side (the core pfet gate lines strapped to the tank bus on their own side, in the drawing only) by the LVS of signoff/tank.toml.
 
 ## Set-up and use
 
@@ -104,17 +106,17 @@ Four planted faults are caught by their own rows (CI run of b80b430): buffer_inp
     make chain      # main job: installs the Python packages, draws the layout, then runs the chain bench at tt and prints the VCO frequency and divider ratio
     make test       # installs the Python packages and runs the measurement and model tests
 
-`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout and writes the macro's LEF (`make lef`, which writes build/gds/ and build/lef/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` in two lanes side by side: the macro's, then the drawn blocks', beside the macro benches'. It needs Icarus Verilog (iverilog, vvp), Yosys and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` for the band search. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the six crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, `make lef` writes the macro's abstract view to build/lef/, `make top-wiring` rewrites bench/top_wiring.sp from the extraction of the macro and its leaves, `make macro-crossings` runs the macro's tuning-ends deck on its full extraction at the five crossings, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes). For the band search, `make logic` runs its Icarus bench and reset test (seconds), `make flow` the stock OpenROAD flow (about 4 minutes on two cores), `make band-search` the closed-loop search at the three corners side by side (about 14 minutes), and `make tables MODEL_RUNS=... RUN=...` rewrites the bench's tables under bench/logic/tables/ from a model run's curves.
+`bash .ci/run` is what CI runs: it installs what it uses, runs `make test`, draws the layout and writes the macro's LEF (`make lef`, which writes build/gds/ and build/lef/), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` in two lanes side by side: the macro's, then the drawn blocks', beside the macro benches'. It needs Icarus Verilog (iverilog, vvp), Yosys and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` for the band search. `make signoff` runs `signoff run signoff/vco.toml` alone, and `signoff sim signoff/vco.toml BENCH --corner tt` runs one bench at one corner. `make char` and `make codes` rerun the characterisation behind the design notes, `make crossings` runs the benches of signoff/vco.toml at the six crossings of bench/crossings.toml (all but idd, whose row is held at tt), the crossings side by side, `make layout-png` redraws the layout pictures in doc/, `make lef` writes the macro's abstract view to build/lef/, `make top-wiring` rewrites bench/top_wiring.sp from the extraction of the macro and its leaves, `make macro-crossings` runs the macro's tuning-ends deck on its full extraction at the six crossings, and `make datasheet-png` remakes the datasheet's plots from the run folders that `make signoff` leaves in build/signoff/vco/spec (all outside CI, minutes each). `make phase-noise-band` gives the model's phase-noise estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs the model over all eight bias codes and redraws doc/model_codes.png (both outside CI, about 18 and 12 minutes). For the band search, `make logic` runs its Icarus bench and reset test (seconds), `make flow` the stock OpenROAD flow (about 4 minutes on two cores), `make band-search` the closed-loop search at the three corners side by side (about 14 minutes), and `make tables MODEL_RUNS=... RUN=...` rewrites the bench's tables under bench/logic/tables/ from a model run's curves.
 
-On this machine (8 cores) three CI runs on clean clones with the same jobs took 23.4 minutes of wall time and 138.4 CPU-minutes of user time (b80b430), 26.1 minutes and 157.6 CPU-minutes (86c3788, whose changes to b80b430 are in documents and in the CI jobs on four cores or fewer), and 27.0 minutes and 162.4 CPU-minutes (1921ae4, the same jobs with the configurations listed in one loop), within the 30 minutes and 180 CPU-minutes that CI is held to. `make test` and `make lef` come first. Then two lanes run side by side: the macro's configuration on four jobs, its three closed-loop band searches first, followed by the drawn blocks' configuration, and beside them the macro benches' configuration on five jobs, whose model bench runs three simulations at once.
+On this machine (8 cores) the CI run of 5d54368 on a clean clone took 22.4 minutes of wall time and 129.1 CPU-minutes of user time, within the 30 minutes and 180 CPU-minutes that CI is held to. Three earlier runs with the same jobs took 23.4 to 27.0 minutes and 138.4 to 162.4 CPU-minutes (b80b430, 86c3788 and 1921ae4), so the time varies by a few minutes from run to run. `make test` and `make lef` come first. Then two lanes run side by side: the macro's configuration on four jobs, its three closed-loop band searches first, followed by the drawn blocks' configuration, and beside them the macro benches' configuration on five jobs, whose model bench runs three simulations at once.
 
-| Step | Jobs | Wall time, b80b430 | Wall time, 86c3788 | Wall time, 1921ae4 | Contents |
-|---|---|---|---|---|---|
-| make test, make lef | 1 | under 1 min | under 1 min | under 1 min | tests, the layout of six leaves and the macro, the macro's LEF |
-| signoff run signoff/macro.toml | 4 | 838 s | 1012 s | 1033 s | DRC, LVS, extraction and LEF of the macro, tuning ends and the closed-loop band search at 3 corners, the Icarus bench and reset test, the stock flow, one fault |
-| signoff run signoff/tank.toml, after the macro's | 4 | 58 s | 55 s | 54 s | DRC, LVS and extraction of the six leaves, their rows, one fault |
-| signoff run signoff/vco.toml | 5 | 1366 s | 1526 s | 1579 s | the macro benches and the model at 3 corners with 8 mismatch samples at tt, two faults |
-| all | 4 + 5 on 8 cores | 23.4 min | 26.1 min | 27.0 min | 138.4, 157.6 and 162.4 CPU-minutes of user time |
+| Step | Jobs | Wall time, 5d54368 | Contents |
+|---|---|---|---|
+| make test, make lef | 1 | under 1 min | tests, the layout of six leaves and the macro, the macro's LEF |
+| signoff run signoff/macro.toml | 4 | 762 s | DRC, LVS, extraction and LEF of the macro, tuning ends and the closed-loop band search at 3 corners, the Icarus bench and reset test, the stock flow, one fault |
+| signoff run signoff/tank.toml, after the macro's | 4 | 59 s | DRC, LVS and extraction of the six leaves, their rows, one fault |
+| signoff run signoff/vco.toml | 5 | 1295 s | the macro benches and the model at 3 corners with 8 mismatch samples at tt, the pushing run at ff, 1.71 V, -40 C, two faults |
+| all | 4 + 5 on 8 cores | 22.4 min | 129.1 CPU-minutes of user time |
 
 | Folder | Contents |
 |---|---|

@@ -40,8 +40,8 @@ Each side has six pfet_01v8 devices (W = 14, L = 0.5, nf = 7) with source, drain
 | Varactor | 6 x W = 14, L = 0.5 a side, 57 fF each in accumulation | 140 fF a side of swing-averaged span after C_v, so 70 fF differential |
 | C_v | cap_mim_m3_1 22.8 x 22.8, 1.05 pF | 3.07 times the accumulated 343 fF a side |
 | R_v | res_high_po 0.35 x 9, 10 kohm | under 5% of Rp seen at the tank |
-| vco_vref | 3 upper and 7 lower units of about 1 kohm, nfet foot switch on en, 1 pF filter | vvar = 0.687 vdd, 2.1 kohm Thevenin |
-| Centring MIM | 18.30 x 18.30, 0.68 pF a side | puts the tt range at 2.197 to 2.662 GHz with every drawn leaf extracted and the macro's top-level loads (tune at tt, CI run of 4247b71) |
+| vco_vref | 5 upper and 3 lower units of about 640 ohm on a diode-connected nfet (4 x W = 14, L = 4), nfet foot switch on en, 1 pF filter | vvar = 1.218 V at 1.8 V, 0.47 V per volt of vdd, 1.5 kohm Thevenin |
+| Centring MIM | 18.30 x 18.30, 0.68 pF a side | puts the tt range at 2.197 to 2.663 GHz with every drawn leaf extracted and the macro's top-level loads (tune at tt, CI run of 5d54368) |
 
 The quasi-static C-V of one device (char.py cv, gate ramped against the well) shows the accumulation and inversion edges that the AC coupling keeps apart.
 
@@ -55,32 +55,32 @@ The minimum moves by 0.33 V between ss_cold and ff_hot, which is why vvar is cho
 
 | Corner | vvar | C at vtune 0.2 V | C at 1.5 V | Span | Least and greatest step of 0.217 V |
 |---|---|---|---|---|---|
-| tt | 1.236 V | 260.6 fF | 120.7 fF | 139.9 fF | -9.7, -32.5 fF |
-| ss_cold | 1.174 V | 269.5 fF | 124.1 fF | 145.4 fF | -7.8, -33.4 fF |
-| ff_hot | 1.299 V | 251.0 fF | 119.1 fF | 132.0 fF | -11.2, -30.9 fF |
-| ff_hot_1v71 | 1.175 V | 245.9 fF | 120.5 fF | 125.5 fF | -1.9, -30.9 fF |
+| tt | 1.218 V | 260.1 fF | 120.1 fF | 139.9 fF | -10.5, -32.6 fF |
+| ss_cold | 1.178 V | 269.6 fF | 124.4 fF | 145.2 fF | -7.7, -33.4 fF |
+| ff_hot | 1.269 V | 250.0 fF | 118.8 fF | 131.2 fF | -10.1, -30.7 fF |
+| ff_hot_1v71 | 1.180 V | 246.2 fF | 120.3 fF | 125.9 fF | -2.3, -30.9 fF |
 
-The capacitance falls monotonically from 0.2 to 1.5 V at all four. At ff_hot_1v71 the last step is only -1.9 fF because the depletion-side gate swing starts to reach inversion, so local Kvco falls about 18 times across the range at that crossing. We kept a single vvar for now. Splitting the varactor into two groups with gate biases a few hundred mV apart would flatten Kvco, at the cost of a second reference tap.
+The capacitance falls monotonically from 0.2 to 1.5 V at all four (char.py ceff on 5d54368). At ff_hot_1v71 the last step is only -2.3 fF because the depletion-side gate swing starts to reach inversion, so local Kvco falls about 18 times across the range at that crossing. We kept a single vvar for now. Splitting the varactor into two groups with gate biases a few hundred mV apart would flatten Kvco, at the cost of a second reference tap.
 
 char.py vref loads vco_vref with vco_varactor, holds the tank and vtune at 0.85 V and steps en at 5 ns.
 
 | Corner | vvar | d vvar / d vdd | Current | Noise at 1 MHz | Gate tau after en | Gate within 1% |
 |---|---|---|---|---|---|---|
-| tt | 1.236 V | 0.687 | 177 uA | 6.00 nV/rtHz | 21.9 ns | 79.1 ns |
-| ss_cold | 1.174 V | 0.687 | 153 uA | 5.54 nV/rtHz | 26.2 ns | 94.1 ns |
-| ff_hot | 1.299 V | 0.687 | 210 uA | 6.18 nV/rtHz | 17.9 ns | 64.3 ns |
-| ff_hot_1v71 | 1.175 V | 0.687 | 190 uA | 6.18 nV/rtHz | 17.7 ns | 62.0 ns |
+| tt | 1.218 V | 0.474 | 182 uA | 5.91 nV/rtHz | 19.4 ns | 71.4 ns |
+| ss_cold | 1.178 V | 0.458 | 151 uA | 5.34 nV/rtHz | 22.9 ns | 83.0 ns |
+| ff_hot | 1.269 V | 0.491 | 219 uA | 6.24 nV/rtHz | 16.1 ns | 58.9 ns |
+| ff_hot_1v71 | 1.180 V | 0.497 | 187 uA | 6.26 nV/rtHz | 15.9 ns | 56.1 ns |
 
-The divider's switch is at its foot, so vvar rests at vdd while en is low and the gates fall to vvar after en (see the start-up failures below). The noise is 3% over the 6 nV/rtHz that the phase-noise budget assumed when hot. Lowering it needs a smaller Thevenin resistance and more current.
+The string stands on a diode, so vvar = Vd + 3/8 (vdd - Vd) and only part of the supply reaches the varactor bias. vtune is referred to ground, so that part sets the varactor's share of the supply pushing (Supply pushing over 120 MHz/V at fast, cold, low supply, below). The diode runs at about 45 uA a finger, near the current at which its Vgs has no temperature coefficient. vvar then moves under 8 mV between -40 and 85 C at one process corner (ss_cold against ss, 1.71 V, 85 C, and ff_hot_1v71 against ff, 1.71 V, -40 C), and process moves it by up to 0.6% from the tt design line, 1.218 V + 0.475 (vdd - 1.8 V) (vref_level, below). The resistor corner moves the diode's current, and vvar with it, which the crossings with the passives against the transistors cover. The divider's switch is at its foot, so vvar rests at vdd while en is low and the gates fall to vvar after en (see the start-up failures below). The noise is 4% over the 6 nV/rtHz that the phase-noise budget assumed when hot.
 
 The gate-to-well peak is greatest with vtune at 0 V, where the accumulated gate takes about 0.75 of the tank swing on top of vvar (char.py stress, vtune at 0 V and at vdd).
 
 | Corner | vvar | Peak at 0.8 V a side | Peak at 1.0 V a side | Tank swing a side that reaches 1.95 V |
 |---|---|---|---|---|
-| ff_hot | 1.299 V | 1.876 V | 2.020 V | 0.90 V |
-| ff_cold_1v89 | 1.298 V | 1.910 V | 2.063 V | 0.85 V |
+| ff_hot | 1.269 V | 1.846 V | 1.991 V | 0.94 V |
+| ff_cold_1v89 | 1.263 V | 1.875 V | 2.028 V | 0.90 V |
 
-The top band swings 0.94 V a side at ff_cold_1v89 (1.877 V differential, char.py codecheck), so with an empty loop filter (vtune at 0 V) the varactor gate-to-well voltage is expected to reach about 2.02 V there by interpolation in the table. The stress bench that runs this case on the whole macro is not built yet and the case stands in the pending list.
+The figures are from char.py stress on 5d54368. The top band swings 0.94 V a side at ff_cold_1v89 (1.877 V differential, char.py codecheck), so with an empty loop filter (vtune at 0 V) the varactor gate-to-well voltage reaches about 1.99 V there, which the stress bench on the macro confirms (Crossing runs, below).
 
 ## Frequency plan
 
@@ -114,18 +114,18 @@ The startup bench seeds the oscillation with a trrandom current across the tank 
 
 ## Crossing runs
 
-`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches of signoff/vco.toml once at six crossings that the specification's ranges allow, through bench/crossings.toml, with every drawn leaf extracted and the macro's extracted top-level parasitics as fixed loads, as in the macro benches. The crossings run side by side, each one's benches in turn. The run of 808d30f below took 14.1 minutes of wall time and 68 CPU-minutes on this machine, with the same benches as the CI run (tune and kvco at an 8 ps step, startup 200 ns with a 100 ps seed hold). ff_cold_1v71 was added later and run alone on cc193eb, whose circuit is the same. Every row of the specification holds at the first five, and so do the project's rows but the two open ones. At ff_cold_1v71 the supply pushing fails the specification's 120 MHz/V (Supply pushing over 120 MHz/V at fast, cold, low supply, below).
+`make crossings` runs the chain, startup, tune, kvco, stress and pushing benches of signoff/vco.toml once at six crossings that the specification's ranges allow, through bench/crossings.toml, with every drawn leaf extracted and the macro's extracted top-level parasitics as fixed loads, as in the macro benches. The crossings run side by side, each one's benches in turn, with the same benches as the CI run (tune and kvco at an 8 ps step, startup 200 ns with a 100 ps seed hold). The run on 5d54368 below took 14.9 minutes of wall time and 85 CPU-minutes on this machine. It also runs the row pushing_fast_cold_low_supply at each crossing's process with vdd 1.71 V and -40 C, because signoff sim judges every row at the corners it is given. Every row of the specification holds at all six, and so do the project's rows but the Kvco spread at three crossings and the varactor peak with vtune at 0 V at ff_cold_1v89.
 
 | Crossing | Process, vdd, temp, res and cap | Lowest f | Highest f | Least overlap | Least swing | Worst t90 | Pushing | Kvco least, spread | Peak device voltage (tune, startup, stress) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.1002 GHz | 2.5739 GHz | 27.3 MHz | 1431 mVpp | 57.0 ns | 97.4 MHz/V | 12.7 MHz/V, 9.47 (missed) | 1.735, 1.732, 1.749 V |
-| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.3091 GHz | 2.7629 GHz | 37.7 MHz | 1492 mVpp | 26.0 ns | 116.5 MHz/V | 3.9 MHz/V, 34.01 (missed) | 1.734, 1.732, 1.763 V |
-| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0884 GHz | 2.5579 GHz | 17.4 MHz | 1986 mVpp | 26.8 ns | 86.1 MHz/V | 12.2 MHz/V, 8.75 (missed) | 1.941, 1.941, 2.029 V (missed) |
-| ff_cold_1v71 | ff, 1.71 V, -40 C, low | 2.3079 GHz | 2.7748 GHz | 43.5 MHz | 1669 mVpp | 30.6 ns | 120.6 MHz/V (fails) | 18.3 MHz/V, 7.51 | 1.749, 1.749, 1.786 V |
-| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.3158 GHz | 2.7789 GHz | 47.0 MHz | 1434 mVpp | 48.8 ns | 100.6 MHz/V | 16.5 MHz/V, 8.71 (missed) | 1.728, 1.728, 1.759 V |
-| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0908 GHz | 2.5603 GHz | 20.0 MHz | 2088 mVpp | 31.0 ns | 82.6 MHz/V | 24.8 MHz/V, 4.15 | 1.918, 1.917, 1.991 V (missed) |
+| ss_hot_1v71 | ss, 1.71 V, 85 C, high | 2.1003 GHz | 2.5738 GHz | 27.1 MHz | 1431 mVpp | 56.6 ns | 76.7 MHz/V | 11.6 MHz/V, 10.40 (missed) | 1.735, 1.730, 1.745 V |
+| ff_hot_1v71 | ff, 1.71 V, 85 C, low | 2.3090 GHz | 2.7631 GHz | 37.9 MHz | 1492 mVpp | 26.0 ns | 94.7 MHz/V | 5.2 MHz/V, 25.46 (missed) | 1.734, 1.730, 1.769 V |
+| ff_cold_1v89 | ff, 1.89 V, -40 C, res low, cap high | 2.0888 GHz | 2.5601 GHz | 18.7 MHz | 1986 mVpp | 26.4 ns | 70.6 MHz/V | 13.4 MHz/V, 7.90 | 1.941, 1.941, 1.992 V (missed) |
+| ff_cold_1v71 | ff, 1.71 V, -40 C, low | 2.3079 GHz | 2.7745 GHz | 43.4 MHz | 1669 mVpp | 30.6 ns | 95.9 MHz/V | 18.1 MHz/V, 7.56 | 1.749, 1.749, 1.790 V |
+| ss_cold_rc_low | ss, 1.71 V, -40 C, low | 2.3155 GHz | 2.7771 GHz | 46.0 MHz | 1434 mVpp | 48.8 ns | 73.8 MHz/V | 15.9 MHz/V, 9.10 (missed) | 1.728, 1.728, 1.781 V |
+| ff_hot_rc_high | ff, 1.89 V, 85 C, high | 2.0921 GHz | 2.5603 GHz | 18.7 MHz | 2088 mVpp | 31.0 ns | 66.9 MHz/V | 15.1 MHz/V, 6.87 | 1.919, 1.918, 1.932 V |
 
-The divider divided by exactly 2 and the envelope settled within 1.00% at every crossing. The least margins at the ends of the range are 37.9 MHz above 2.52 GHz at ff_cold_1v89 and 44.2 MHz below 2.36 GHz at ss_cold_rc_low, within 0.2 MHz of the macro's own deck on its full extraction (The drawn macro, above). Three margins are thin. Pushing at ff_hot_1v71 is 116.5 MHz/V against 120, the core's peak device voltage at ff_cold_1v89 comes within 9 mV of 1.95 V, and the least band overlap there is 17.4 MHz. The stress misses are the varactor gate over the well with vtune at 0 V, and the Kvco misses are the flat ends of vtune, both described under the open design failures below.
+The divider divided by exactly 2 and the envelope settled within 1.05% at every crossing. The least margins at the ends of the range are 40.1 MHz above 2.52 GHz at ff_cold_1v89 and 44.5 MHz below 2.36 GHz at ss_cold_rc_low, within 0.2 MHz of the macro's own deck on its full extraction (The drawn macro, above). Two margins are thin. The core's peak device voltage at ff_cold_1v89 comes within 9 mV of 1.95 V, and the least band overlap there and at ff_hot_rc_high is 18.7 MHz. The stress miss is the varactor gate over the well with vtune at 0 V, and the Kvco misses are the flat ends of vtune, both described under the design failures below. At ss_hot_1v71 the spread reads 10.40, where the circuit before the diode-referred vvar read 9.47 (kvco at that crossing on cc193eb). Both figures rest on the last 0.217 V of band 7, 2.5 and 2.7 MHz, so the change is one or two steps of the 0.1 MHz to which the bench reads the frequency.
 
 ## Core layout
 
@@ -180,19 +180,19 @@ The 22.8 um MIMs sit above the n-wells. Each top plate rises on met4 past the to
 | vss | met1 | bottom side of the p+ ring |
 | gatep, gaten (inner) | met2 | on the gate tees |
 
-The block bench (var_ceff) drives the tank nodes in antiphase at 2.44 GHz, 0.8 V peak a side around 0.85 V. vvar comes from an ideal 0.687 vdd through 2.1 kohm with 1 pF, which stands in for the reference, and vtune is 0.2 V and then 1.5 V through 1 kohm with 10 pF. Each point runs 150 ns. The capacitance a side is the quadrature part of the fundamental of the tank current over the last 20 cycles, divided by the angular frequency and the swing. The script refuses a run whose gate bias moved by more than 5 mV between the last two 20-cycle windows.
+The block bench (var_ceff) drives the tank nodes in antiphase at 2.44 GHz, 0.8 V peak a side around 0.85 V. vvar comes from an ideal source on the reference's design line, 1.218 V + 0.475 (vdd - 1.8 V), through 1.5 kohm with 1 pF, which stands in for the reference, and vtune is 0.2 V and then 1.5 V through 1 kohm with 10 pF. Each point runs 150 ns. The capacitance a side is the quadrature part of the fundamental of the tank current over the last 20 cycles, divided by the angular frequency and the swing. The script refuses a run whose gate bias moved by more than 5 mV between the last two 20-cycle windows.
 
 | Figure | Schematic | Extracted varactor | Run |
 |---|---|---|---|
-| C a side at vtune 0.2 V (var_cmax_ff) | 260.6 fF | 289.6 fF at tt, 299.3 at ss_cold, 279.3 at ff_hot | var_ceff |
-| C a side at vtune 1.5 V (var_cmin_ff) | 120.8 fF | 153.9 fF at tt, 158.1 at ss_cold, 151.4 at ff_hot | var_ceff |
-| Span a side (var_span_ff, at least 110 fF) | 139.9 fF | 135.8 fF at tt, 141.2 at ss_cold, 127.8 at ff_hot | var_ceff |
+| C a side at vtune 0.2 V (var_cmax_ff) | 260.0 fF | 289.1 fF at tt, 299.3 at ss_cold, 278.0 at ff_hot | var_ceff (schematic at tt on 5d54368, extracted in the CI run of 5d54368) |
+| C a side at vtune 1.5 V (var_cmin_ff) | 120.1 fF | 153.2 fF at tt, 158.1 at ss_cold, 151.2 at ff_hot | var_ceff |
+| Span a side (var_span_ff, at least 110 fF) | 139.9 fF | 135.9 fF at tt, 141.2 at ss_cold, 126.8 at ff_hot | var_ceff |
 | Varactor area | | 1846 um2 (48.61 x 37.98 um) | signoff run signoff/tank.toml --only drc,lvs,pex |
 | Varactor wiring capacitance | | 214.2 fF | same run |
 
-The schematic figures are from one run at tt, through a configuration in build/ that gives the varactor no layout. The side-to-side difference (var_side_diff_ff) is under 0.002 fF in every extracted run. The band overlap at ss_cold with the 43 fF bank step needs about 130 fF a side, and the extracted layout keeps 141.2 fF there.
+The schematic figures are from one run at tt with `signoff sim ... --schematic`. The side-to-side difference (var_side_diff_ff) is under 0.002 fF in every extracted run. The band overlap at ss_cold with the 43 fF bank step needs about 130 fF a side, and the extracted layout keeps 141.2 fF there.
 
-Extraction adds about 30 fF a side at both ends of vtune. Each gate node carries 23.1 fF to vtune, from its poly, gate lines and straps to the diffusion columns and rings around them, and 13.2 fF to vss from the bottom plate. The tank sees this through C_v. Each tank node carries 45.4 fF to its own gate, 2.7 fF to vss and 0.8 fF to the other tank node. The 45.4 fF is met4 over met3 across the whole plate (0.09 fF/um2 on 502 um2 of top plate), and a trial extraction without the met4 riser (not kept) still gave 45.2 fF. Magic adds it on top of the MIM device although the capm lies between the two plates, so the extracted runs most likely see C_v about 4% larger than the silicon will. The span loses 4.1 fF at tt against the schematic.
+Extraction adds about 30 fF a side at both ends of vtune. Each gate node carries 23.1 fF to vtune, from its poly, gate lines and straps to the diffusion columns and rings around them, and 13.2 fF to vss from the bottom plate. The tank sees this through C_v. Each tank node carries 45.4 fF to its own gate, 2.7 fF to vss and 0.8 fF to the other tank node. The 45.4 fF is met4 over met3 across the whole plate (0.09 fF/um2 on 502 um2 of top plate), and a trial extraction without the met4 riser (not kept) still gave 45.2 fF. Magic adds it on top of the MIM device although the capm lies between the two plates, so the extracted runs most likely see C_v about 4% larger than the silicon will. The span loses 4.0 fF at tt against the schematic.
 
 The chain bench at tt, with both the core and the varactor extracted through a copy of signoff/vco.toml in build/ (parasitics "c"), gives 2.3995 GHz and 1.6751 Vpk. The same bench with only the core extracted, run on the same netlists, gives 2.4217 GHz and 1.6764 Vpk, so the varactor's wiring costs 22 MHz. The stress bench at tt with the same copy resolves its probes on xvco.xvar.gatep and xvco.xvar.gaten, and gives a varactor peak of 1.880 V. The other benches were not run on the extracted varactor.
 
@@ -200,17 +200,18 @@ The chain bench at tt, with both the core and the varactor extracted through a c
 
 The three small leaves are drawn by layout/vref.py, layout/bias_dac.py and layout/buffer.py, which `make layout` calls through layout/draw.py. Each has one row of its own in signoff/tank.toml, on its C-only extraction.
 
-vco_vref (27.07 x 33.27 um) is one row of ten res_high_po units of W = 1.41 um with a dummy at each end. The three upper units (L = 3.4 um) sit among the seven lower ones (L = 3.1 um) in the order b a b b a b b b a b, which puts their centroids at 4.33 and 4.57 against the row's 4.5, as close as three among ten can get. The series joints run on two m2 tracks over the heads. The foot switch lies below the grounded end of the row, and the 22 x 22 um filter MIM below the vvar end. The bench (vref_ratio) raises en at 5 ns and reads vvar over vdd once it has settled.
+vco_vref (23.81 x 31.44 um) is one row of eight res_high_po units of W = 1.41 um and L = 1.57 um with a dummy at each end. The five upper units sit among the three lower ones in the order a b a a b a b a, which puts their centroids at 3.4 and 3.67 against the row's 3.5. The series joints run on two m2 tracks over the heads on each side. The diode (four fingers of L = 4 um in one row) and the foot switch lie side by side under the 22 x 22 um filter MIM, wired in li, m1 and m2 below its met3 bottom plate, and the bottom plate reaches the switch's ring past the MIM's left edge, since Magic allows no via2 under the capm. The MIM over the devices is why the cell's wiring capacitance went from 71 to 127 fF, all of it on nets that a low impedance drives. The bench (vref_level) raises en at 5 ns, reads vvar once it has settled, then steps vdd up by 50 mV and reads it again.
 
 vco_bias_dac (110.00 x 23.34 um) holds the 43 units of the string (17 upper, 12 fixed lower, and 8, 4 and 2 switched) in two rows of one orientation with a dummy at each end of each row, all res_high_po 2.85 x 1.0 um. The switched segments are adjacent at the grounded end of the lower row, smallest at the bottom where its switch has the most gate drive. The three code switches and their inverters sit in a strip under the rows, the W = 30 header is turned into the room left of the upper row, and the vbn filter MIM stands at the right end. The bench (dac_codes) steps through the eight codes from the disabled string.
 
 vco_buffer (19.26 x 24.46 um) is drawn as two halves mirrored about the tank axis, with its tank buses in line with the core's (2 um wide, 2.5 um either side of the axis). In each half the series and shunt MIMs share one met3 bottom plate, which is the stage's gate, and the folded 56 kohm R_b and the stage's gate line meet on a tee under it. The load resistor stands above the stage. The reference resistor lies on the axis between the two R_b under one implant, with the bias and enable rows above it. The bench (buffer_out) drives the tank ports with a 1.6 V differential 2.44 GHz sine through 350 ohm a side, half the tank's Rp, and the outputs drive the CML divider.
 
-The rows below are from the same CI run (signoff/tank.toml, every leaf on its extraction). vvar stays within 0.05% of its design ratio, and codes 3 and 4 within 0.4% and 0.5%.
+The rows below are from the CI run of 5d54368 (signoff/tank.toml, every leaf on its extraction). vvar stays within 0.62% of its design line, and codes 3 and 4 within 0.4% and 0.5%.
 
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| vco_vref | vvar over vdd, design 0.687 (vref_ratio, 0.6801 to 0.6939) | 1% of design | 0.6868 | 0.6867 | 0.6873 |
+| vco_vref | vvar against its design line 1.218 V + 0.475 (vdd - 1.8 V) (vref_level) | within 1% | 1.2183 V, +0.03% | 1.1782 V, +0.25% | 1.2685 V, +0.62% |
+| vco_vref | d vvar / d vdd over a 50 mV step (vref_slope) | at most 0.55 | 0.474 | 0.458 | 0.491 |
 | vco_bias_dac | vbn over vdd at code 3, design 18/35 (dac_code3) | within 1% | 0.5130 | 0.5123 | 0.5145 |
 | vco_bias_dac | vbn over vdd at code 4, design 20/37 (dac_code4) | within 1% | 0.5409 | 0.5397 | 0.5431 |
 | vco_bias_dac | Least rise of vbn from one code to the next (dac_monotonic) | above 0 | 30.2 mV | 29.3 mV | 30.1 mV |
@@ -218,7 +219,7 @@ The rows below are from the same CI run (signoff/tank.toml, every leaf on its ex
 
 | Block | Area | Wiring capacitance | Run |
 |---|---|---|---|
-| vco_vref | 900.5 um2 (27.07 x 33.27 um) | 71.2 fF | signoff run signoff/tank.toml in the CI run of 4247b71 |
+| vco_vref | 748.5 um2 (23.81 x 31.44 um) | 127.5 fF | signoff run signoff/tank.toml in the CI run of 5d54368 |
 | vco_bias_dac | 2567 um2 (110.00 x 23.34 um) | 162.0 fF | same run |
 | vco_buffer | 471.2 um2 (19.26 x 24.46 um) | 41.8 fF | same run |
 
@@ -255,21 +256,22 @@ The macro's schematic now holds only what is drawn, the six leaves and the two c
 
 The benches of signoff/vco.toml still run the schematic macro with each leaf extracted on its own. What the macro's extraction has beyond its leaves' own comes in as fixed loads from bench/top_wiring.sp, which `make top-wiring` writes from the extraction of the macro and of its four leaves with a tank or output pin. It holds about 39 fF from tankp and 37 fF from tankn to ground, 7.6 fF between them and 6 fF on each output. About 32 fF of each tank figure is the centring MIM's own plate fringe (29 fF to its bottom plate and 3 fF to the substrate, in an extraction of the top level alone), which the MIM model leaves out. The buses, drops and coupling to the other blocks make the rest.
 
-With those loads the ends of the range agree between the two views. At tt the tune bench of signoff/vco.toml gives 2.1967 and 2.6624 GHz and the macro's own deck on its full extraction 2.1969 and 2.6626 GHz (tune and tuning_ends at tt, here). The tuning-ends deck at the five crossings (`make macro-crossings`, on 808d30f) keeps at least 38.1 MHz above 2.52 GHz and 44.0 MHz below 2.36 GHz:
+With those loads the ends of the range agree between the two views. At tt the tune bench of signoff/vco.toml gives 2.1970 and 2.6629 GHz and the macro's own deck on its full extraction 2.1972 and 2.6631 GHz (tune and tuning_ends at tt, CI run of 5d54368). The tuning-ends deck at the six crossings (`make macro-crossings`, on 5d54368) keeps at least 40.3 MHz above 2.52 GHz and 44.3 MHz below 2.36 GHz:
 
 | Crossing | Band 7 at vtune 0.2 V | Band 0 at vtune 1.5 V | Least margin |
 |---|---|---|---|
-| ss_hot_1v71 | 2.1004 GHz | 2.5741 GHz | 54.1 MHz |
-| ff_hot_1v71 | 2.3093 GHz | 2.7632 GHz | 50.7 MHz |
-| ff_cold_1v89 | 2.0885 GHz | 2.5581 GHz | 38.1 MHz |
-| ss_cold_rc_low | 2.3160 GHz | 2.7792 GHz | 44.0 MHz |
-| ff_hot_rc_high | 2.0909 GHz | 2.5605 GHz | 40.5 MHz |
+| ss_hot_1v71 | 2.1005 GHz | 2.5740 GHz | 54.0 MHz |
+| ff_hot_1v71 | 2.3092 GHz | 2.7634 GHz | 50.8 MHz |
+| ff_cold_1v89 | 2.0889 GHz | 2.5603 GHz | 40.3 MHz |
+| ff_cold_1v71 | 2.3081 GHz | 2.7748 GHz | 51.9 MHz |
+| ss_cold_rc_low | 2.3157 GHz | 2.7774 GHz | 44.3 MHz |
+| ff_hot_rc_high | 2.0922 GHz | 2.5605 GHz | 40.5 MHz |
 
 ## Model
 
 The model bench (`model` in signoff/vco.toml, command `python3 model/bench.py`) builds the tank at each corner from drive runs of the blocks through the cells that signoff gives it, so every drawn leaf is its extraction. Each drive run holds the block's tank ports in antiphase at 2.44 GHz about a common mode, and the fundamental of the differential current over the last 8 settled cycles gives Y_d = G + jwC. The drive runs are the core at codes 3 and 4 at five amplitudes (1.2 to 2.0 V differential peak), each also with vbn and with the pfet gates 20 mV either side of their value, its common mode floating on a 2 pF bench capacitor so that the core sets it as in the oscillator; the varactor pair with vco_vref at seven vtune points and four amplitudes; the bank with all units off and all on, which gives the unit on and off (the bank is taken as 1, 2 and 4 units); the buffer; and the inductor and the macro's own tank loads (centring MIMs, wire loads, read from netlist/gotailless_vco.sp) by .ac from 1.8 to 9.6 GHz.
 
-The frequency is where Im Y_d is zero, which is f = 1/(2 pi sqrt(L C)) with C the sum of the blocks' capacitance, and the amplitude is where the core's negative G(A) meets the tank loss. We balance the third harmonic as well. The core runs are repeated with a 4% third harmonic at 0 and 90 degrees, which gives its third-harmonic current and how a third-harmonic voltage moves its fundamental current. The model sets the tank's 3f voltage from these and the tank's admittance at 3f, and then solves the fundamental. At each corner it is compared with 24 oscillator runs of the macro (bench/tune.sp's deck stopped at 30 ns, frequency from the last 20 cycles). In the CI run of 4247b71 the worst error is 0.154% at tt, 0.212% at ss_cold and 0.143% at ff_hot (band 0, vtune 0.85 V at tt and ss_cold, 1.5 V at ff_hot), and the amplitude is within 0.81%. The oscillator runs use the tune bench's 8 ps step, which reads the frequency about 0.08% low, and at 5 ps the worst error at tt was 0.069% (model at tt, run here).
+The frequency is where Im Y_d is zero, which is f = 1/(2 pi sqrt(L C)) with C the sum of the blocks' capacitance, and the amplitude is where the core's negative G(A) meets the tank loss. We balance the third harmonic as well. The core runs are repeated with a 4% third harmonic at 0 and 90 degrees, which gives its third-harmonic current and how a third-harmonic voltage moves its fundamental current. The model sets the tank's 3f voltage from these and the tank's admittance at 3f, and then solves the fundamental. At each corner it is compared with 24 oscillator runs of the macro (bench/tune.sp's deck stopped at 30 ns, frequency from the last 20 cycles). In the CI run of 5d54368 the worst error is 0.150% at tt, 0.199% at ss_cold and 0.147% at ff_hot (band 0, vtune 0.85 V at tt and ss_cold, 1.5 V at ff_hot), and the amplitude is within 0.81%. The oscillator runs use the tune bench's 8 ps step, which reads the frequency about 0.08% low, and at 5 ps the worst error at tt was 0.069% (model at tt, run here).
 
 The phase noise is an estimate. Charge-injection runs at the 2.44 GHz point (the band whose vtune lies nearest mid-range) put 16 small differential charge steps into the oscillator, 6.6 cycles apart so that their phases fill the cycle,, each giving a phase step read from the zero crossings before and after it, and a twin run with no charge takes out the steps that the settling frequency leaves. A Fourier fit to third order gives the ISF h(x). Quasi-static .noise runs at 16 phases of the cycle hold the tank nodes at their voltages from the run and the gate nodes through 1 H, and read the differential noise current into the tank at 2.44 GHz (white) and at 1 MHz (flicker, each finger as its own source). The white term is the cycle mean of h^2 S_d over 2 (2 pi fm)^2. A .noise run at the operating point gives the noise on the varactor and core gates at 1 MHz, which converts through Kvco and K_bias (K_bias from runs of the core with vbn 20 mV each side of its value).
 
@@ -278,18 +280,18 @@ The core pairs' own flicker noise also reaches the frequency through the common 
 | Term at 1 MHz (dBc/Hz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Tank and devices | -124.0 | -125.2 | -121.9 |
-| Flicker through the ISF | -131.7 | -134.0 | -138.0 |
-| Varactor gates (R_v -123.8, -124.2, -124.6; vvar -127.4, -127.7, -128.2) | -122.1 | -122.4 | -122.9 |
+| Flicker through the ISF | -131.7 | -133.9 | -138.0 |
+| Varactor gates (R_v -123.8, -124.2, -124.6; vvar -127.5, -128.0, -128.2) | -122.2 | -122.5 | -122.9 |
 | NMOS gate bias | -137.0 | -134.6 | -141.7 |
-| Common-mode flicker (nfet pair -133.5, -129.8, -139.0; pfet pair -147.7, -151.5, -150.8) | -133.4 | -129.8 | -138.7 |
-| Sum | -119.4 | -119.7 | -119.2 |
+| Common-mode flicker (nfet pair -133.5, -129.8, -139.0; pfet pair -147.7, -151.4, -150.8) | -133.4 | -129.8 | -138.7 |
+| Sum | -119.4 | -119.8 | -119.2 |
 | Leeson, same Q and amplitude, measured noise factor | -124.0 | -124.8 | -122.4 |
 
-The figures are from the model bench of the CI run of 4247b71 (model estimate). The common-mode term is not under -140 dBc/Hz, so it is part of the sum, which it raises by 0.2 dB at tt and 0.5 dB at ss_cold. The nfet pair gives almost all of it, 17.2 nV/rtHz of input-referred flicker at 1 MHz at tt through K_bias of 17.3 MHz/V. The pfet pair has 2.0 nV/rtHz through K_pgate of 28.7 MHz/V.
+The figures are from the model bench of the CI run of 5d54368 (model estimate). The common-mode term is not under -140 dBc/Hz, so it is part of the sum, which it raises by 0.2 dB at tt and 0.5 dB at ss_cold. The nfet pair gives almost all of it, 17.2 nV/rtHz of input-referred flicker at 1 MHz at tt through K_bias of 17.3 MHz/V. The pfet pair has 2.0 nV/rtHz through K_pgate of 28.8 MHz/V.
 
-In that CI run the model bench took 443 to 468 s of ngspice CPU and 262 to 274 s of wall time a corner for the drive and oscillator runs (three at once), and 219 to 238 s and 122 to 137 s for the phase-noise runs. The shifted pfet-gate runs and the common-mode .noise run add 27 to 55 s of CPU a corner (model at each corner, run here). The fault bank_unit_weight (the fourth unit left on band1, in the schematic and the drawing) moves the model's agreement to 2.44% at tt, 2.70% at ss_cold and 2.24% at ff_hot, because the model keeps the bank's binary weighting.
+In the CI run of 4247b71 the model bench took 443 to 468 s of ngspice CPU and 262 to 274 s of wall time a corner for the drive and oscillator runs (three at once), and 219 to 238 s and 122 to 137 s for the phase-noise runs. The shifted pfet-gate runs and the common-mode .noise run add 27 to 55 s of CPU a corner (model at each corner, run here). The fault bank_unit_weight (the fourth unit left on band1, in the schematic and the drawing) moves the model's agreement to 2.44% at tt, 2.70% at ss_cold and 2.24% at ff_hot, because the model keeps the bank's binary weighting.
 
-Two make targets run the model outside CI through bench/model_sweeps.toml. `make phase-noise-band` gives the estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs band 3 at vtune 0.85 V at all eight bias codes against an oscillator run at each code, with its plot doc/model_codes.png. Their tables are in the datasheet (Phase noise, Bias code), from runs on 72b1723.
+Two make targets run the model outside CI through bench/model_sweeps.toml. `make phase-noise-band` gives the estimate at 2.400, 2.44 and 2.4835 GHz at the three corners, and `make model-codes` runs band 3 at vtune 0.85 V at all eight bias codes against an oscillator run at each code, with its plot doc/model_codes.png. Their tables are in the datasheet (Phase noise, Bias code), from runs on 5d54368.
 
 ## Design failures
 
@@ -303,19 +305,19 @@ The first AC-coupled sizing reused six W = 20 devices a side. With C_v at three 
 
 ### vvar too low at the fast-hot crossing
 
-At 0.68 of vdd, vvar was 1.163 V at ff_hot_1v71 and the last 0.217 V step of the swing-averaged capacitance was only -0.7 fF, close to reversing (char.py ceff). At 0.687 of vdd (1.175 V) it is -1.9 fF. We stopped there because of the gate-to-well stress.
+At 0.68 of vdd, vvar was 1.163 V at ff_hot_1v71 and the last 0.217 V step of the swing-averaged capacitance was only -0.7 fF, close to reversing (char.py ceff). At 0.687 of vdd (1.175 V) it was -1.9 fF, and we stopped there because of the gate-to-well stress. With the string on its diode vvar is 1.180 V there and the step is -2.3 fF.
 
 ### vvar tracked the supply too closely
 
-Ten equal units under a W = 20 pfet header gave d vvar / d vdd of 0.707 at ss_cold (char.py vref), because the header's on-resistance falls as vdd rises. With the switch moved to the foot and the upper units 10% longer the ratio is 0.687 at every corner.
+Ten equal units under a W = 20 pfet header gave d vvar / d vdd of 0.707 at ss_cold (char.py vref), because the header's on-resistance falls as vdd rises. With the switch moved to the foot and the upper units 10% longer the ratio was 0.687 at every corner, until the string was put on a diode (Supply pushing over 120 MHz/V at fast, cold, low supply, below).
 
-### Varactor gate over 1.95 V with vtune at 0 V (open)
+### Varactor gate over 1.95 V with vtune at 0 V (open at ff_cold_1v89)
 
-DR18 in the plan's review predicted that an empty loop filter would overstress the varactor, and the stress bench confirms it. With vtune at 0 V the accumulated gate sits at vvar plus about 0.75 of the tank swing, 1.980 V gate to well at ff_hot (stress at ff_hot) and 2.036 V at ff_cold_1v89 (char.py ends), against 1.95 V. At tt it is 1.894 V. With the core and varactor extracted the stress bench read 1.967 V at ff_hot (CI run of 62251c4), and with every drawn leaf extracted it reads 1.966 V (CI run of 4247b71), with 2.029 V at ff_cold_1v89 (make crossings). The row stands unmet in the pending list with the attempts of the next note, because every change that brought this peak down lost the top of the tuning range at the fast-hot corners.
+DR18 in the plan's review predicted that an empty loop filter would overstress the varactor, and the stress bench confirms it. With vtune at 0 V the accumulated gate sits at vvar plus about 0.75 of the tank swing, 1.980 V gate to well at ff_hot (stress at ff_hot) and 2.036 V at ff_cold_1v89 (char.py ends), against 1.95 V. At tt it is 1.894 V. With the core and varactor extracted the stress bench read 1.967 V at ff_hot (CI run of 62251c4), and with every drawn leaf extracted it reads 1.966 V (CI run of 4247b71), with 2.029 V at ff_cold_1v89 (make crossings). None of the attempts of the next note brought this peak down without losing the top of the tuning range at the fast-hot corners. The diode under the vvar string did, because it takes vvar down by about 30 mV at 1.89 V while leaving it where it was at 1.71 V. The stress bench now reads 1.937 V at ff_hot (CI run of 5d54368), so the row is met at the three corners, and 1.932 V at ff_hot_rc_high and 1.992 V at ff_cold_1v89 (make crossings on 5d54368). The last stands in the pending list as a crossing miss.
 
 ### Kvco flat at the ends of vtune (open)
 
-The kvco bench gives a ratio of greatest to least local Kvco of 5.67 at tt, 9.37 at ss_cold and 4.22 at ff_hot (kvco at each corner), and 30.3 at ff_hot_1v71 and 8.98 at ff_cold_1v89 (char.py ends), against 8. With the core and varactor extracted they were 5.88, 9.49 and 4.05 at tt, ss_cold and ff_hot (CI run of 62251c4), and with every drawn leaf extracted they are 5.63, 9.09 and 3.83 (CI run of 4247b71). At ss_cold the bottom of the range is flat (band 7 rises 3.1 MHz from vtune 0.2 to 0.42 V) because the gate never leaves accumulation. At ff_hot_1v71 the top is flat (band 0 rises 1.7 MHz from 1.28 to 1.5 V) because the gate's negative swing reaches inversion, with holes supplied by the source and drain on vtune. The swing-averaged C-V falls only between its inversion minimum and about 0.6 V above the accumulation edge. With vvar proportional to vdd that window can't cover vtune 0.2 to 1.5 V at both 1.71 V corners and also keep vvar plus the accumulated swing under 1.95 V at 1.89 V.
+The kvco bench gives a ratio of greatest to least local Kvco of 5.67 at tt, 9.37 at ss_cold and 4.22 at ff_hot (kvco at each corner), and 30.3 at ff_hot_1v71 and 8.98 at ff_cold_1v89 (char.py ends), against 8. With the core and varactor extracted they were 5.88, 9.49 and 4.05 at tt, ss_cold and ff_hot (CI run of 62251c4), and with every drawn leaf extracted they were 5.63, 9.09 and 3.83 (CI run of 4247b71). With vvar on its diode they are 5.20, 9.13 and 4.79 (CI run of 5d54368), and 25.5 at ff_hot_1v71 and 7.90 at ff_cold_1v89 (make crossings on 5d54368). At ss_cold the bottom of the range is flat (band 7 rises 3.1 MHz from vtune 0.2 to 0.42 V) because the gate never leaves accumulation. At ff_hot_1v71 the top is flat (band 0 rises 1.7 MHz from 1.28 to 1.5 V) because the gate's negative swing reaches inversion, with holes supplied by the source and drain on vtune. The swing-averaged C-V falls only between its inversion minimum and about 0.6 V above the accumulation edge. With vvar proportional to vdd that window could not cover vtune 0.2 to 1.5 V at both 1.71 V corners and also keep vvar plus the accumulated swing under 1.95 V at 1.89 V. The diode-referred vvar takes most of the supply out of that conflict, but the flat bottom at ss_cold is set by process and temperature and remains.
 
 Each attempt below was run on a variant netlist in build/ that was not kept. The first three were screened with the swing-averaged capacitance method of char.py ceff and a tank model fitted to the kvco bench, the others with char.py ends (the kvco and stress benches at a corner). In the 0.72 and 0.85 trials the second tap was an ideal scaled copy of vvar, so they test the bias split and not a divider.
 
@@ -332,9 +334,11 @@ Each attempt below was run on a variant netlist in build/ that was not kept. The
 
 The last one removes the inversion edge altogether, since the channel can't invert when the source and drain sit below the gate. It met every row at tt, ss_cold and ff_hot on the schematic (tune, startup, pushing, kvco and stress at each corner, 8 mismatch samples of tune at tt), with pushing of 102.6 MHz/V at worst and the varactor Q at the top of vtune falling from about 21 to 13 at tt. The specification, however, describes the varactors with source, drain and bulk all on vtune, so we kept that connection and left both rows open. The grounded connection is the fix we would propose to the owner of the specification.
 
-### Supply pushing over 120 MHz/V at fast, cold, low supply (open)
+### Supply pushing over 120 MHz/V at fast, cold, low supply
 
-The crossing runs took fast and cold only at 1.89 V, and fast at 1.71 V only at 85 C, so no run went to fast, cold and low supply, where the pushing is greatest. At ff_cold_1v71 (ff, 1.71 V, -40 C, resistors and MIMs low) the pushing bench reads 120.6 MHz/V in band 3 at vtune 0.85 V (make crossings on cc193eb), against the specification's 120 MHz/V. vvar is a fixed fraction of vdd while vtune is referred to ground, so each volt of supply moves the varactor bias 0.687 V against vtune, and the core's own share adds to it with the same sign. The crossing is now in bench/crossings.toml and the miss stands in the pending list.
+The crossing runs took fast and cold only at 1.89 V, and fast at 1.71 V only at 85 C, so no run went to fast, cold and low supply, where the pushing is greatest. At ff_cold_1v71 (ff, 1.71 V, -40 C, resistors and MIMs low) the pushing bench read 120.6 MHz/V in band 3 at vtune 0.85 V (make crossings on cc193eb), against the specification's 120 MHz/V. vvar was a fixed fraction (0.687) of vdd while vtune is referred to ground, so each volt of supply moved the varactor bias 0.687 V against vtune, and the core's own share adds to it with the same sign.
+
+The vvar string now stands on a diode-connected nfet, so vvar moves 0.46 to 0.49 V per volt of supply (vref_slope, at most 0.55). The same bench reads 95.9 MHz/V at ff_cold_1v71, and 66.9 to 95.9 MHz/V at the six crossings (make crossings on 5d54368). The row pushing_fast_cold_low_supply in signoff/vco.toml runs the bench at ff with vdd 1.71 V and -40 C in CI. The change held at its first attempt. It moved the listed Kvco spread at ss_cold from 9.09 to 9.13.
 
 ### Top of the range under 2.52 GHz after extraction
 
