@@ -46,7 +46,7 @@ The faults that the design review found in the plan, with the case that shows ea
      - serious
      - The pushing null multiplies gate noise by 1/k
      - Null dropped, gm_n/gm_p of 0.4 to 0.6
-     - pushing met at every corner (built); the model bench prints K_bias and the gate-bias and varactor-gate phase-noise terms at each corner (built), K_bias 10.8 to 24.1 MHz/V and the gate-bias term -134.9 dBc/Hz at worst (ss_cold)
+     - pushing met at every corner (built); the model bench prints K_bias and the gate-bias and varactor-gate phase-noise terms at each corner (built), K_bias 9.6 to 24.9 MHz/V and the gate-bias term -134.6 dBc/Hz at worst (ss_cold, CI run of 5d54368); K_bias leaves out the third harmonic's change with vbn, so both are optimistic
    * - DR8
      - serious
      - Varactor capacitance turns back up inside 0.2 to 1.5 V

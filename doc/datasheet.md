@@ -158,7 +158,7 @@ The model takes the band and vtune that give 2.44 GHz at each corner (the band w
 | Tank amplitude, differential peak | 1.698 V | 1.522 V | 1.843 V |
 | Tank Q (everything but the core) | 9.30 | 9.44 | 9.17 |
 | Kvco | 101.2 MHz/V | 106.1 MHz/V | 89.0 MHz/V |
-| K_bias (per volt on vbn) | 17.3 MHz/V | 24.9 MHz/V | 9.6 MHz/V |
+| K_bias (per volt on vbn, understated, see below) | 17.3 MHz/V | 24.9 MHz/V | 9.6 MHz/V |
 | K_pgate (per volt on both pfet gates) | 28.8 MHz/V | 20.9 MHz/V | 20.8 MHz/V |
 | Noise factor (all white noise over the tank loss's own) | 5.63 | 4.87 | 7.81 |
 | ISF rms, and its DC term, against an ideal tank | 0.717, 0.0006 | 0.715, -0.0003 | 0.721, 0.0011 |
@@ -179,7 +179,7 @@ The model takes the band and vtune that give 2.44 GHz at each corner (the band w
 
 All values are in dBc/Hz, from the model bench at each corner in the same CI run. The specification asks for at most -108 dBc/Hz at the worst corner, and -114 dBc/Hz as a stretch, and the worst corner is ff_hot at -119.2 dBc/Hz. The tank and device term agrees with Leeson within 0.6 dB at every corner. The plan's Leeson figure of -126.2 dBc/Hz at tt assumed a noise factor of 3, while the core's own noise at its operating point gives 4.9 to 7.8. The varactor gates give the largest single term, mostly from the two R_v, so a smaller R_v is the first lever if the noise must come down. The ISF flicker term stays low because the waveform is symmetric (the ISF's DC term is at most 0.0011 of an ideal tank's peak), and the common-mode flicker term, which that symmetry does not cancel, is -129.8 dBc/Hz at worst (ss_cold). It is not under -140 dBc/Hz, so the sum carries it.
 
-The common-mode flicker term takes each core pair's own 1/f noise, referred to a common shift of that pair's gates by a .noise run of the core at its operating point, through the frequency's slope against such a shift. The slope for the nfet pair is K_bias, from core runs with vbn 20 mV either side of its value, and for the pfet pair K_pgate, from core runs whose pfet gates sit 20 mV either side of their tank node. This path is apart from the ISF's DC term, because a common shift of the gates moves the devices' capacitance and so the frequency, whatever the waveform's symmetry. At 1 MHz the nfet pair's input-referred flicker is 17.2 nV/rtHz and the pfet pair's 2.03 nV/rtHz at tt, and the nfet pair gives almost all of the term.
+The common-mode flicker term takes each core pair's own 1/f noise, referred to a common shift of that pair's gates by a .noise run of the core at its operating point, through the frequency's slope against such a shift. The slope for the nfet pair is K_bias, from core runs with vbn 20 mV either side of its value, and for the pfet pair K_pgate, from core runs whose pfet gates sit 20 mV either side of their tank node. The model solves the shifted cores with the nominal bias's third-harmonic tables, so K_bias leaves out how the third harmonic changes with vbn and understates the oscillator's own slope. The NMOS gate-bias term, the common-mode flicker term and the sum are optimistic for that reason. This path is apart from the ISF's DC term, because a common shift of the gates moves the devices' capacitance and so the frequency, whatever the waveform's symmetry. At 1 MHz the nfet pair's input-referred flicker is 17.2 nV/rtHz and the pfet pair's 2.03 nV/rtHz at tt, and the nfet pair gives almost all of the term.
 
 The estimate at the bottom, middle and top of the ISM band comes from `make phase-noise-band` (bench/model_sweeps.toml, the model bench's blocks and estimate at each frequency, run on 5d54368 with the same netlists as the CI run). Each frequency takes the band whose vtune sits nearest mid-range.
 

@@ -273,7 +273,7 @@ The model bench (`model` in signoff/vco.toml, command `python3 model/bench.py`) 
 
 The frequency is where Im Y_d is zero, which is f = 1/(2 pi sqrt(L C)) with C the sum of the blocks' capacitance, and the amplitude is where the core's negative G(A) meets the tank loss. We balance the third harmonic as well. The core runs are repeated with a 4% third harmonic at 0 and 90 degrees, which gives its third-harmonic current and how a third-harmonic voltage moves its fundamental current. The model sets the tank's 3f voltage from these and the tank's admittance at 3f, and then solves the fundamental. At each corner it is compared with 24 oscillator runs of the macro (bench/tune.sp's deck stopped at 30 ns, frequency from the last 20 cycles). In the CI run of 5d54368 the worst error is 0.150% at tt, 0.199% at ss_cold and 0.147% at ff_hot (band 0, vtune 0.85 V at tt and ss_cold, 1.5 V at ff_hot), and the amplitude is within 0.81%. The oscillator runs use the tune bench's 8 ps step, which reads the frequency about 0.08% low, and at 5 ps the worst error at tt was 0.069% (model at tt, run here).
 
-The phase noise is an estimate. Charge-injection runs at the 2.44 GHz point (the band whose vtune lies nearest mid-range) put 16 small differential charge steps into the oscillator, 6.6 cycles apart so that their phases fill the cycle,, each giving a phase step read from the zero crossings before and after it, and a twin run with no charge takes out the steps that the settling frequency leaves. A Fourier fit to third order gives the ISF h(x). Quasi-static .noise runs at 16 phases of the cycle hold the tank nodes at their voltages from the run and the gate nodes through 1 H, and read the differential noise current into the tank at 2.44 GHz (white) and at 1 MHz (flicker, each finger as its own source). The white term is the cycle mean of h^2 S_d over 2 (2 pi fm)^2. A .noise run at the operating point gives the noise on the varactor and core gates at 1 MHz, which converts through Kvco and K_bias (K_bias from runs of the core with vbn 20 mV each side of its value).
+The phase noise is an estimate. Charge-injection runs at the 2.44 GHz point (the band whose vtune lies nearest mid-range) put 16 small differential charge steps into the oscillator, 6.6 cycles apart so that their phases fill the cycle,, each giving a phase step read from the zero crossings before and after it, and a twin run with no charge takes out the steps that the settling frequency leaves. A Fourier fit to third order gives the ISF h(x). Quasi-static .noise runs at 16 phases of the cycle hold the tank nodes at their voltages from the run and the gate nodes through 1 H, and read the differential noise current into the tank at 2.44 GHz (white) and at 1 MHz (flicker, each finger as its own source). The white term is the cycle mean of h^2 S_d over 2 (2 pi fm)^2. A .noise run at the operating point gives the noise on the varactor and core gates at 1 MHz, which converts through Kvco and K_bias (K_bias from runs of the core with vbn 20 mV each side of its value). Those shifted runs have no third-harmonic runs of their own and take the nominal bias's, so K_bias leaves out the third harmonic's change with vbn and understates the oscillator's own slope. The gate-bias term, the common-mode flicker term and the sum are optimistic for that reason.
 
 The core pairs' own flicker noise also reaches the frequency through the common mode. A common shift of the nfet gates (vbn) or of the pfet gates moves the devices' capacitance, and so the frequency, even where the waveform's symmetry leaves the ISF's DC term near zero. The model takes df/dV for each shift from the core runs with the shift (K_bias for the nfet pair, K_pgate for the pfet pair, by solving the oscillator with each shifted core), refers each pair's 1/f generators to a common shift of its gates by a .noise run of the core at its operating point (bench/model/cm_flicker.sp), and converts the density as narrow-band FM, L = K^2 S_v / (2 fm^2). The term is not averaged over the cycle.
 
