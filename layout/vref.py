@@ -74,8 +74,7 @@ def vco_vref(layout):
     canvas = Canvas(layout, top)
 
     # divider row with a dummy at each end
-    kinds = "a" + ORDER + "a"
-    xs = [RING_GAP + k * UNIT_PITCH for k in range(len(kinds))]
+    xs = [RING_GAP + k * UNIT_PITCH for k in range(len(ORDER) + 2)]
     heads = [poly_unit(canvas, x, UNIT_L) for x in xs]
     reach = UNIT_L / 2 + HEAD
     body = db.DBox(xs[0], -reach, xs[-1] + UNIT_W, reach)
@@ -84,7 +83,7 @@ def vco_vref(layout):
     units = {k: {"bottom": heads[k + 1][0], "top": heads[k + 1][1]} for k in range(len(ORDER))}
 
     # dummies: both heads on the ring
-    for index, edge in ((0, guard.left), (len(kinds) - 1, guard.right)):
+    for index, edge in ((0, guard.left), (-1, guard.right)):
         for head in heads[index]:
             canvas.rect("m1", edge, head.bottom + 0.5, head.center().x, head.top - 0.5)
 
